@@ -1,0 +1,61 @@
+PYTHON ?= python3
+CORNER ?= tt
+ADDR ?= 0x7F
+DATA ?= 0xA5
+CORNERS := tt ss sf ff fs
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := spice/controller.spice spice/sram128x8.spice benches/macro.sp benches/pattern.sp
+
+export TMPDIR ?= /tmp
+
+.PHONY: all rtl fit fits size netlist views read test signoff check check-corner
+
+all: rtl fits size netlist
+
+# controller from its RTL
+rtl:
+	TERM=xterm yosys -q -c scripts/synth.tcl
+	$(PYTHON) scripts/gates_to_spice.py build/rtl/controller.v -o build/rtl/controller.spice
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not one of: $(CORNERS)" >&2; exit 2;; esac
+
+# alpha-power fits and the sizing table
+fit: check-corner
+	mkdir -p build/fit/$(CORNER)
+	$(PYTHON) -m model.fit --corner $(CORNER) --work build/fit/$(CORNER)
+
+fits:
+	$(foreach corner,$(CORNERS),$(MAKE) --no-print-directory fit CORNER=$(corner) &&) true
+
+size:
+	$(PYTHON) -m model.size
+
+# whole circuit and its benches
+netlist:
+	$(PYTHON) scripts/make_sram.py --output build/netlist/sram128x8.spice
+	$(PYTHON) scripts/make_bench.py macro --output build/netlist/macro.sp
+	$(PYTHON) scripts/make_bench.py pattern --output build/netlist/pattern.sp
+
+# copy what was just built over the committed views, which signoff compares
+views: rtl netlist
+	cp build/rtl/controller.spice spice/controller.spice
+	cp build/netlist/sram128x8.spice spice/sram128x8.spice
+	cp build/netlist/macro.sp benches/macro.sp
+	cp build/netlist/pattern.sp benches/pattern.sp
+
+read: check-corner
+	$(PYTHON) scripts/make_bench.py read --address $(ADDR) --data $(DATA) --output build/read/read.sp
+	$(PYTHON) scripts/make_sram.py --address $(ADDR) --output build/read/sram128x8.spice
+	signoff sim signoff/sram128x8.toml read --corner $(CORNER) --out build/read/signoff > build/read/signoff.log
+	$(PYTHON) scripts/read_result.py build/read/signoff/spec/read/$(CORNER)/run.log --address $(ADDR) --data $(DATA) --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "pending:"
+	@cat signoff/pending
+
+check: all test signoff

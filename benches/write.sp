@@ -1,0 +1,197 @@
+write of a 1 into the far cell of one column through the row decoder pulse
+.include $ROOT/spice/wire_loads.spice
+* two pass gates of 0.42/0.30 take about 1.2 fF on the wordline
+.param wl_cell_c={wl_wire_c + 1.2f}
+
+* one cell pitch of the met1 wordline strap and its two pass gates
+.subckt wordline_section a b vss
+rstrap a b sky130_fd_pr__res_generic_m1 w={wl_strap_w} l={wl_strap_l}
+cload b vss {wl_cell_c}
+.ends
+
+.subckt wordline_end a b vss
+rstrap a b sky130_fd_pr__res_generic_m1 w={wl_strap_w} l={wl_strap_l}
+cwire b vss {wl_wire_c}
+.ends
+
+* one cell pitch of the met2 bitline pair
+.subckt bitline_section bl_a blb_a bl_b blb_b vss
+rbl bl_a bl_b sky130_fd_pr__res_generic_m2 w={bl_wire_w} l={bl_wire_l}
+rblb blb_a blb_b sky130_fd_pr__res_generic_m2 w={bl_wire_w} l={bl_wire_l}
+cbl bl_b vss {bl_wire_c}
+cblb blb_b vss {bl_wire_c}
+ccouple bl_b blb_b {bl_couple_c}
+.ends
+
+vdd vdd 0 {vdd}
+
+* controls through driver inverters, clock rises at 0.5 ns
+vpre pre_in 0 pwl(0 {vdd} 0.5n {vdd} 0.58n 0)
+xpren pre_b pre_in 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprep pre_b pre_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vwsel wsel_in 0 pwl(0 {vdd} 0.6n {vdd} 0.68n 0)
+xwseln wsel wsel_in 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwselp wsel wsel_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vwen wen_in 0 pwl(0 {vdd} 0.6n {vdd} 0.68n 0)
+xwenn wen wen_in 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwenp wen wen_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vwd wd_src 0 {vdd}
+rwd wd_src wd 1k
+
+* row decoder on row 15, wl_en from the clock edge through a driver inverter
+vwlen wlen_in 0 pwl(0 {vdd} 0.6n {vdd} 0.68n 0)
+xwlenn wl_en wlen_in 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwlenp wl_en wlen_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdec vdd vdd vdd vdd wl_en 0 wla0 wla1 wla2 wla3 wla4 wla5 wla6 wla7 wla8 wla9 wla10 wla11 wla12 wla13 wla14 wls0 sae vdd 0 row_decoder
+
+* idle wordlines, a row of cells each
+cwla0 wla0 0 {64*wl_cell_c}
+cwla1 wla1 0 {64*wl_cell_c}
+cwla2 wla2 0 {64*wl_cell_c}
+cwla3 wla3 0 {64*wl_cell_c}
+cwla4 wla4 0 {64*wl_cell_c}
+cwla5 wla5 0 {64*wl_cell_c}
+cwla6 wla6 0 {64*wl_cell_c}
+cwla7 wla7 0 {64*wl_cell_c}
+cwla8 wla8 0 {64*wl_cell_c}
+cwla9 wla9 0 {64*wl_cell_c}
+cwla10 wla10 0 {64*wl_cell_c}
+cwla11 wla11 0 {64*wl_cell_c}
+cwla12 wla12 0 {64*wl_cell_c}
+cwla13 wla13 0 {64*wl_cell_c}
+cwla14 wla14 0 {64*wl_cell_c}
+
+* selected wordline, 64-section met1 strap, far cell at the end
+xwl1 wls0 wls1 0 wordline_section
+xwl2 wls1 wls2 0 wordline_section
+xwl3 wls2 wls3 0 wordline_section
+xwl4 wls3 wls4 0 wordline_section
+xwl5 wls4 wls5 0 wordline_section
+xwl6 wls5 wls6 0 wordline_section
+xwl7 wls6 wls7 0 wordline_section
+xwl8 wls7 wls8 0 wordline_section
+xwl9 wls8 wls9 0 wordline_section
+xwl10 wls9 wls10 0 wordline_section
+xwl11 wls10 wls11 0 wordline_section
+xwl12 wls11 wls12 0 wordline_section
+xwl13 wls12 wls13 0 wordline_section
+xwl14 wls13 wls14 0 wordline_section
+xwl15 wls14 wls15 0 wordline_section
+xwl16 wls15 wls16 0 wordline_section
+xwl17 wls16 wls17 0 wordline_section
+xwl18 wls17 wls18 0 wordline_section
+xwl19 wls18 wls19 0 wordline_section
+xwl20 wls19 wls20 0 wordline_section
+xwl21 wls20 wls21 0 wordline_section
+xwl22 wls21 wls22 0 wordline_section
+xwl23 wls22 wls23 0 wordline_section
+xwl24 wls23 wls24 0 wordline_section
+xwl25 wls24 wls25 0 wordline_section
+xwl26 wls25 wls26 0 wordline_section
+xwl27 wls26 wls27 0 wordline_section
+xwl28 wls27 wls28 0 wordline_section
+xwl29 wls28 wls29 0 wordline_section
+xwl30 wls29 wls30 0 wordline_section
+xwl31 wls30 wls31 0 wordline_section
+xwl32 wls31 wls32 0 wordline_section
+xwl33 wls32 wls33 0 wordline_section
+xwl34 wls33 wls34 0 wordline_section
+xwl35 wls34 wls35 0 wordline_section
+xwl36 wls35 wls36 0 wordline_section
+xwl37 wls36 wls37 0 wordline_section
+xwl38 wls37 wls38 0 wordline_section
+xwl39 wls38 wls39 0 wordline_section
+xwl40 wls39 wls40 0 wordline_section
+xwl41 wls40 wls41 0 wordline_section
+xwl42 wls41 wls42 0 wordline_section
+xwl43 wls42 wls43 0 wordline_section
+xwl44 wls43 wls44 0 wordline_section
+xwl45 wls44 wls45 0 wordline_section
+xwl46 wls45 wls46 0 wordline_section
+xwl47 wls46 wls47 0 wordline_section
+xwl48 wls47 wls48 0 wordline_section
+xwl49 wls48 wls49 0 wordline_section
+xwl50 wls49 wls50 0 wordline_section
+xwl51 wls50 wls51 0 wordline_section
+xwl52 wls51 wls52 0 wordline_section
+xwl53 wls52 wls53 0 wordline_section
+xwl54 wls53 wls54 0 wordline_section
+xwl55 wls54 wls55 0 wordline_section
+xwl56 wls55 wls56 0 wordline_section
+xwl57 wls56 wls57 0 wordline_section
+xwl58 wls57 wls58 0 wordline_section
+xwl59 wls58 wls59 0 wordline_section
+xwl60 wls59 wls60 0 wordline_section
+xwl61 wls60 wls61 0 wordline_section
+xwl62 wls61 wls62 0 wordline_section
+xwl63 wls62 wls63 0 wordline_section
+xwl64 wls63 wls64 0 wordline_end
+
+* column: 16-section met2 bitlines, row 15 at the far end
+xbl1 bl0 blb0 bl1 blb1 0 bitline_section
+xbl2 bl1 blb1 bl2 blb2 0 bitline_section
+xbl3 bl2 blb2 bl3 blb3 0 bitline_section
+xbl4 bl3 blb3 bl4 blb4 0 bitline_section
+xbl5 bl4 blb4 bl5 blb5 0 bitline_section
+xbl6 bl5 blb5 bl6 blb6 0 bitline_section
+xbl7 bl6 blb6 bl7 blb7 0 bitline_section
+xbl8 bl7 blb7 bl8 blb8 0 bitline_section
+xbl9 bl8 blb8 bl9 blb9 0 bitline_section
+xbl10 bl9 blb9 bl10 blb10 0 bitline_section
+xbl11 bl10 blb10 bl11 blb11 0 bitline_section
+xbl12 bl11 blb11 bl12 blb12 0 bitline_section
+xbl13 bl12 blb12 bl13 blb13 0 bitline_section
+xbl14 bl13 blb13 bl14 blb14 0 bitline_section
+xbl15 bl14 blb14 bl15 blb15 0 bitline_section
+xbl16 bl15 blb15 bl16 blb16 0 bitline_section
+xcell0 bl1 blb1 wla0 vdd 0 bitcell
+xcell1 bl2 blb2 wla1 vdd 0 bitcell
+xcell2 bl3 blb3 wla2 vdd 0 bitcell
+xcell3 bl4 blb4 wla3 vdd 0 bitcell
+xcell4 bl5 blb5 wla4 vdd 0 bitcell
+xcell5 bl6 blb6 wla5 vdd 0 bitcell
+xcell6 bl7 blb7 wla6 vdd 0 bitcell
+xcell7 bl8 blb8 wla7 vdd 0 bitcell
+xcell8 bl9 blb9 wla8 vdd 0 bitcell
+xcell9 bl10 blb10 wla9 vdd 0 bitcell
+xcell10 bl11 blb11 wla10 vdd 0 bitcell
+xcell11 bl12 blb12 wla11 vdd 0 bitcell
+xcell12 bl13 blb13 wla12 vdd 0 bitcell
+xcell13 bl14 blb14 wla13 vdd 0 bitcell
+xcell14 bl15 blb15 wla14 vdd 0 bitcell
+xcell15 bl16 blb16 wls64 vdd 0 bitcell
+
+* periphery at the near end
+xpre bl0 blb0 pre_b vdd precharge
+xsel bl0 blb0 wsel vdd wbl wblb vdd vdd vdd 0 column_mux
+xidle1 vdd vdd 0 vdd wbl wblb vdd vdd vdd 0 column_mux
+xidle2 vdd vdd 0 vdd wbl wblb vdd vdd vdd 0 column_mux
+xidle3 vdd vdd 0 vdd wbl wblb vdd vdd vdd 0 column_mux
+xidle4 vdd vdd 0 vdd wbl wblb vdd vdd vdd 0 column_mux
+xidle5 vdd vdd 0 vdd wbl wblb vdd vdd vdd 0 column_mux
+xidle6 vdd vdd 0 vdd wbl wblb vdd vdd vdd 0 column_mux
+xidle7 vdd vdd 0 vdd wbl wblb vdd vdd vdd 0 column_mux
+* write lines across eight columns
+cwbl wbl 0 {8*bl_wire_c}
+cwblb wblb 0 {8*bl_wire_c}
+xdrv wd wen wbl wblb vdd 0 write_driver
+
+* far cell holds 0, the rest of the column 0 as well
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)=0 v(xcell1.qb)={vdd} v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)=0 v(xcell3.qb)={vdd} v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)=0 v(xcell5.qb)={vdd} v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)=0 v(xcell7.qb)={vdd} v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xcell9.q)=0 v(xcell9.qb)={vdd} v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)=0 v(xcell11.qb)={vdd} v(xcell12.q)=0 v(xcell12.qb)={vdd} v(xcell13.q)=0 v(xcell13.qb)={vdd} v(xcell14.q)=0 v(xcell14.qb)={vdd} v(xcell15.q)=0 v(xcell15.qb)={vdd}
+
+* measurement aid only: the forced step at the end makes the crossing always
+* exist, so a cell that never flips reads as a crossing at 2.49 ns
+bflip flip_sense 0 v = v(xcell15.q) - v(xcell15.qb) + (time > 2.49n ? 5 : 0)
+
+.save v(wls64) v(xcell15.q) v(xcell15.qb) v(flip_sense) v(bl16) v(blb16)
+.tran 10p 2.5n
+.meas tran t_wl_rise when v(wls64)={vdd/2} rise=1
+.meas tran t_wl_fall when v(wls64)={vdd/2} fall=1
+.meas tran t_flip when v(flip_sense)=0 rise=1
+.meas tran q_end find v(xcell15.q) at=2.45n
+.meas tran qb_end find v(xcell15.qb) at=2.45n
+.meas tran pulse_ps param='(t_wl_fall - t_wl_rise)*1e12'
+.meas tran flip_margin_ps param='(t_wl_fall - t_flip)*1e12'
+.meas tran flipped param='(flip_margin_ps > 0) && (q_end > qb_end) ? 1 : 0'
+
+.end
