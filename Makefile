@@ -8,7 +8,7 @@ GENERATED := spice/controller.spice spice/sram128x8.spice benches/macro.sp bench
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl fit fits size netlist views read test signoff check check-corner
+.PHONY: all rtl fit fits size mismatch netlist views read test signoff check check-corner
 
 all: rtl fits size netlist
 
@@ -30,6 +30,11 @@ fits:
 
 size:
 	$(PYTHON) -m model.size
+
+# sigma Vt of the matched devices against the formula of the sizing table
+mismatch:
+	mkdir -p build/mismatch
+	$(PYTHON) -m model.mismatch --work build/mismatch
 
 # whole circuit and its benches
 netlist:

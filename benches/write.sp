@@ -184,7 +184,7 @@ xdrv wd wen wbl wblb vdd 0 write_driver
 bflip flip_sense 0 v = v(xcell15.q) - v(xcell15.qb) + (time > 2.49n ? 5 : 0)
 
 .save v(wls64) v(xcell15.q) v(xcell15.qb) v(flip_sense) v(bl16) v(blb16)
-.tran 10p 2.5n
+.tran 20p 2.5n
 .meas tran t_wl_rise when v(wls64)={vdd/2} rise=1
 .meas tran t_wl_fall when v(wls64)={vdd/2} fall=1
 .meas tran t_flip when v(flip_sense)=0 rise=1

@@ -23,7 +23,7 @@ def corner(name, limits=LIMITS):
 
 
 def model_lines(name, limits=LIMITS, mismatch=False):
-    """The .lib line of a corner, and its passive corner where the kit pairs passives with tt only."""
+    """The .lib and .temp lines of a corner. Passive corners are left at the kit's default, since only MOSFETs are swept."""
     entry = corner(name, limits)
     library = pdk_root() / "sky130A/libs.tech/combined/sky130.lib.spice"
     section = entry["process"] + ("_mm" if mismatch else "")
