@@ -48,13 +48,16 @@ def fit_saturation(vgs, ids, vdd):
     use = ids >= 0.1 * ids.max()
     if use.sum() < 5:
         raise FitError("gate sweep: too few points above the knee")
-    guess = (ids.max() / (vdd - 0.45) ** 1.3, 0.45, 1.3)
+    # fit the normalised curve, so the drive starts near 1 whatever the device's size
+    scale = ids.max()
+    guess = (1.0 / (vdd - 0.45) ** 1.3, 0.45, 1.3)
     try:
         (drive, vt, alpha), _ = curve_fit(
-            saturation_current, vgs[use], ids[use], p0=guess,
+            saturation_current, vgs[use], ids[use] / scale, p0=guess,
             bounds=([0, -0.5, 0.5], [np.inf, vdd - 0.2, 2.5]), maxfev=20000)
     except RuntimeError as error:
         raise FitError(f"gate sweep: {error}") from error
+    drive *= scale
     model = saturation_current(vgs[use], drive, vt, alpha)
     worst = float(np.max(np.abs(model - ids[use]) / ids.max()))
     return {"drive": float(drive), "vt": float(vt), "alpha": float(alpha), "fit_error": worst}
@@ -69,10 +72,10 @@ def fit_saturation_voltage(vds, ids, params, vdd):
 
     def shape(v, vd0):
         ratio = np.clip(v / vd0, 0, 1)
-        return isat * (2 - ratio) * ratio
+        return (2 - ratio) * ratio
 
     try:
-        (vd0,), _ = curve_fit(shape, vds, ids, p0=(0.5 * vdd,), bounds=([0.02], [2 * vdd]), maxfev=20000)
+        (vd0,), _ = curve_fit(shape, vds, ids / isat, p0=(0.5 * vdd,), bounds=([0.02], [2 * vdd]), maxfev=20000)
     except RuntimeError as error:
         raise FitError(f"drain sweep: {error}") from error
     # the linear-region transconductance, for the square-law form of equations (9) and (10)

@@ -112,7 +112,7 @@ def deck(title, cycles, selected_row, initial, measure_power=True, netlist="spic
                  + " i(vdd_array) i(vdd_periph) i(vdd_dec) i(vdd_ctrl)")
 
     lines += ["", "* checks"]
-    errors, accesses, splits, swings, words = [], [], [], [], []
+    errors, holds, accesses, splits, swings, words = [], [], [], [], [], []
     dout = [0] * BITS
     for cycle, (op, address, data) in enumerate(cycles):
         start, end = edge(cycle), edge(cycle) + PERIOD
@@ -167,11 +167,14 @@ def deck(title, cycles, selected_row, initial, measure_power=True, netlist="spic
             check = f"dout_{tag}_{bit} < vdd/2" if wanted else f"dout_{tag}_{bit} > vdd/2"
             lines.append(f".meas tran dout_error_{tag}_{bit} param='{check} ? 1 : 0'")
             errors.append(f"dout_error_{tag}_{bit}")
+            if op != "read":
+                holds.append(f"dout_error_{tag}_{bit}")
 
     lines += ["", "* figures"]
     for tag, terms in words:
         lines.append(f".meas tran word_{tag} param='{terms}'")
     lines.append(f".meas tran bit_errors param='{' + '.join(errors)}'")
+    lines.append(f".meas tran hold_errors param='{' + '.join(holds)}'")
     if accesses:
         worst = accesses[0]
         for name in accesses[1:]:

@@ -29,7 +29,26 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 Every figure below is from the schematic with estimated wire loads (no block is drawn yet), from `signoff run signoff/sram128x8.toml`, except where the model is named. Rows not met stand in `signoff/pending` with their best figure.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/sram128x8.toml` as `.ci/run` calls it (schematic with estimated wire loads, worst corner of the five).
+
+| Row | Limit | Worst figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| read access, clock edge to dout | at most 4 ns | 1.70 ns | ss | schematic | met (extracted column not drawn yet) |
+| bitline split at sense enable, 15 cells opposite | at least 120 mV | 114 mV | ff | schematic | missed, pending |
+| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.656 mW | tt | schematic | missed, pending |
+| function, whole circuit, every corner (bit errors) | 0 | 0 | all | schematic | met |
+| function, longer pattern at tt (bit errors) | 0 | 0 | tt | schematic | met |
+| sense amplifier offset sigma, 40 seeds | at most 10 mV | 5.0 mV | fs | schematic | met (extracted column not drawn yet) |
+| write flips within the wordline pulse, 100 seeds | all | all | sf | schematic | met |
+| storage-node rise in a read | at most 350 mV | 147 mV | fs | schematic | met |
+| read SNM at 1.62 V, mean minus 4 sigma | at least 50 mV | 277 mV | fs | schematic | met |
+| model against transistors on split | within 15 % | | | model | not built, pending |
+| access, stretch | at most 3 ns | 1.70 ns | ss | schematic | met |
+| read-failure probability, stretch | at most 1e-9 | | | model | not built |
+
+At tt the macro bench gives an access of 1.16 ns, a split of 141 mV at the read lines and 0.656 mW, of which the array takes 0.237 mW, the sense amplifiers and write drivers 0.127 mW, the row decoder 0.108 mW and the controller 0.183 mW. Half-selected bitlines swing 1.09 V. The far-end wordline rises 0.69 ns after the clock edge and falls at 0.93 ns, and sae fires at 0.82 ns.
+
+The model's sizing table is `doc/sizing.md` (`make size`), and the device-mismatch run against the kit's formula is `doc/mismatch.md` (`make mismatch`, 40 copies a device at tt). Both are from the model and the schematic.
 
 ## Blocks
 
@@ -77,7 +96,16 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages, builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-CI_TIME
+A whole `.ci/run` on a clean clone took 6 minutes 17 seconds on 8 cores (38.6 core-minutes, the whole-circuit macro bench taking 4 minutes a corner and the pattern bench 6 minutes). It has not been timed on 2 cores.
+
+## Documents
+
+| Document | Holds |
+|---|---|
+| `doc/design_review.rst` | the review of the architecture: each failing case, its fix and the test or run that covers it |
+| `doc/design_notes.rst` | design failures met while building, with cause and fix |
+| `doc/sizing.md` | the sizing table of the model (generated) |
+| `doc/mismatch.md` | sigma Vt of the matched devices against the kit's formula (generated) |
 
 ## References
 
