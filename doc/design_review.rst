@@ -61,9 +61,9 @@ The architecture was reviewed before design work started, from the specification
      - A write followed by a read fires the sense amplifiers in the low phase, because rd rises as the latches open while the sae tap is still high, and dout is overwritten.
      - function
      - sae is the sae tap AND rd AND wl_en, so it ends at the falling edge.
-     - The macro and pattern benches check dout at the end of every cycle, writes included, against the last word read.
+     - The macro and pattern benches check dout at the end of every cycle, writes included, against the last word read. The row ``dout_hold`` of ``signoff/sram128x8.toml`` holds the macro bench's errors in write and idle cycles at zero.
    * - S2
      - An end tap placed after the sae tap makes the wordline pulse as long as the whole sense window, so half-selected bitlines discharge fully and the power row is missed.
      - binding row
      - The end tap comes before the sae tap, placed so that the far-end wordline falls just after sae fires.
-     - The macro bench prints ``half_swing_mv``, ``wl_far_fall_ns`` and ``power_mw``.
+     - The macro bench prints ``half_swing_mv``, ``wl_far_fall_ns`` and ``power_mw``. At tt the far-end wordline falls 0.11 ns after sae, but half-selected bitlines still swing 1.09 V and the power row is missed (0.656 mW), so it stands in ``signoff/pending``.

@@ -28,14 +28,7 @@ class Subcircuit:
 
 def read(path):
     """The first .subckt of a block file, with its MOSFETs (nets lower-cased)."""
-    text = Path(path).read_text()
-    lines = []
-    for line in text.split("\n"):
-        line = line.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = _cards(Path(path).read_text())
     head = next((line for line in lines if line.lower().startswith(".subckt")), None)
     if head is None:
         raise NetlistError(f"{path}: no .subckt")

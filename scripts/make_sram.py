@@ -26,6 +26,16 @@ def instance(name, nets, cell):
     return f"{name} {' '.join(nets)} {cell}"
 
 
+def ladder(name, start, nodes, resistor, capacitance):
+    """A resistor from each node to the next, starting at start, and a capacitor to vss at each node."""
+    lines, previous = [], start
+    for index, node in enumerate(nodes):
+        lines.append(f"r{name}_{index} {previous} {node} {resistor}")
+        lines.append(f"c{name}_{index} {node} vss {capacitance}")
+        previous = node
+    return lines
+
+
 def generate(selected_row, fitted, wires):
     cell = netlist.read(ROOT / "spice" / "bitcell.spice")
     c_cell_wl = netlist.net_load(cell, "wl", fitted)
@@ -57,12 +67,8 @@ def generate(selected_row, fitted, wires):
     # wordlines: the selected one as a 64-section ladder, the others lumped with their column-63 cell at the far end
     for row in range(ROWS):
         if row == selected_row:
-            previous = f"wl{row}"
-            for column in range(COLUMNS):
-                node = f"wl{row}_{column}"
-                out.append(f"rwl{row}_{column} {previous} {node} sky130_fd_pr__res_generic_m1 {strap}")
-                out.append(f"cwl{row}_{column} {node} vss {femto(wl_c)}")
-                previous = node
+            out += ladder(f"wl{row}", f"wl{row}", [f"wl{row}_{column}" for column in range(COLUMNS)],
+                          f"sky130_fd_pr__res_generic_m1 {strap}", femto(wl_c))
         else:
             load = (COLUMNS - 1) * (c_cell_wl + wl_c) + wl_c
             out.append(f"cwl{row}_near {f'wl{row}'} vss {femto(load / 2)}")
@@ -76,12 +82,8 @@ def generate(selected_row, fitted, wires):
     for column in range(COLUMNS):
         if column == CRITICAL_COLUMN:
             for side in ("bl", "blb"):
-                previous = f"{side}{column}"
-                for row in range(ROWS):
-                    node = f"{side}{column}_{row}"
-                    out.append(f"r{side}{column}_{row} {previous} {node} sky130_fd_pr__res_generic_m2 {bitwire}")
-                    out.append(f"c{side}{column}_{row} {node} vss {femto(bl_c)}")
-                    previous = node
+                out += ladder(f"{side}{column}", f"{side}{column}", [f"{side}{column}_{row}" for row in range(ROWS)],
+                              f"sky130_fd_pr__res_generic_m2 {bitwire}", femto(bl_c))
             for row in range(ROWS):
                 out.append(f"cbc{column}_{row} bl{column}_{row} blb{column}_{row} {femto(bl_couple)}")
                 out.append(f"cbn{column}_{row} bl{column}_{row} blb{column - 1} {femto(bl_couple)}")
