@@ -18,17 +18,17 @@ The architecture was reviewed before design work started, from the specification
      - Corner names give the NMOS first. Corner sf loads the kit's ``fs`` section and corner fs its ``sf`` section.
      - ``make fit`` at all five corners, and ``tests/test_model.py::test_skew_corners_load_the_right_kit_sections``, which compares fitted drives at 1.62 V.
    * - R2
-     - The kit's mismatch of a minimum nfet_01v8 is about 55 mV, four times its bare matching constant, so the SNM and offset rows fail with devices sized from the constant.
+     - The kit's mismatch of a minimum nfet_01v8 is about 55 mV by the kit's own formula, four times its bare matching constant, so the SNM and offset rows fail with devices sized from the constant.
      - binding row
      - Matched devices are sized from the kit's own formula (``model/sizing.py``, ``sigma_vt``). Pass gate 0.42/0.30, pull-down 0.84/0.15, StrongARM pair 3/0.5. Equations (9) and (10) are applied at 3 sigma.
      - ``tests/test_model.py::test_kit_mismatch_at_minimum_size``, the snm and offset rows. The device-mismatch run is not built yet.
    * - R3
-     - Clock to wordline through flip-flops takes about 1.4 ns at ss, which loses the 3 ns stretch row.
+     - Clock to wordline through flip-flops takes about 1.4 ns at ss (estimated by hand from the ss Liberty), which loses the 3 ns stretch row.
      - margin
      - Inputs are captured in latches transparent while clk is low, so only wl_en waits on the rising edge.
      - The macro bench prints ``wl_far_ns`` and ``sae_ns`` beside ``access_ns`` at every corner. The ctrl bench times clk to wl_en.
    * - R4
-     - The power budget did not close (0.62 to 0.74 mW against 0.6 mW).
+     - The power budget did not close (0.62 to 0.74 mW against 0.6 mW, estimated by hand from the tt Liberty and line capacitances).
      - binding row
      - One end tap for reads and writes, a quarter-load replica row, din captured only in writes, and power per supply group.
      - The macro bench prints ``power_mw``, the power of each supply group and ``half_swing_mv``.

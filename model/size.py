@@ -1,6 +1,7 @@
 import argparse
 import json
 import sys
+from pathlib import Path
 
 from model import netlist, sizing
 from model.corners import ROOT, corners
@@ -130,8 +131,6 @@ def main(argv=None):
     except (FileNotFoundError, netlist.NetlistError, ValueError, KeyError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
-    from pathlib import Path
-
     Path(args.output).write_text(table(results))
     print(f"{args.output}: {len(results)} corners")
     return 0
