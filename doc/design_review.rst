@@ -66,4 +66,4 @@ The architecture was reviewed before design work started, from the specification
      - An end tap placed after the sae tap makes the wordline pulse as long as the whole sense window, so half-selected bitlines discharge fully and the power row is missed.
      - binding row
      - The end tap comes before the sae tap, placed so that the far-end wordline falls just after sae fires.
-     - The macro bench prints ``half_swing_mv``, ``wl_far_fall_ns`` and ``power_mw``. At tt the far-end wordline falls 0.11 ns after sae, but half-selected bitlines still swing 1.09 V and the power row is missed (0.656 mW at tt, macro bench on the schematic), so it stands in ``signoff/pending``.
+     - The macro bench prints ``half_swing_mv``, ``wl_far_fall_ns`` and ``power_mw``. In the macro bench at tt, on the schematic, the far-end wordline falls 0.11 ns after sae, but half-selected bitlines still swing 1.09 V and the power row is missed (0.656 mW), so it stands in ``signoff/pending``.

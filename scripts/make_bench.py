@@ -24,8 +24,9 @@ def cells_of(address):
 
 
 def held(address, selected_row):
-    return [(row, column) in cells for row, column in cells_of(address)
-            for cells in [transistor_cells(selected_row)]]
+    """Which bits of a word sit in cells held as transistors."""
+    cells = transistor_cells(selected_row)
+    return [cell in cells for cell in cells_of(address)]
 
 
 def transistor_cells(selected_row):
@@ -79,11 +80,8 @@ def deck(title, cycles, selected_row, initial, measure_power=True, netlist="spic
     for i in range(8):
         levels[f"d{i}"] = [(d >> i) & 1 for d in datas]
     for pin in pins:
-        if pin in ("clk", "rst_n"):
-            source = f"v{pin}"
-        else:
-            source = f"v{pin}"
-            lines.append(f"{source} {pin}_source 0 {waveform(levels[pin])}")
+        if pin not in ("clk", "rst_n"):
+            lines.append(f"v{pin} {pin}_source 0 {waveform(levels[pin])}")
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
 
     lines += ["", "* stored data"]
@@ -153,8 +151,8 @@ def deck(title, cycles, selected_row, initial, measure_power=True, netlist="spic
                 if column % 8 != address & 7:
                     for side in ("bl", "blb"):
                         lines.append(f".meas tran low_{side}{column}_{tag} min v(xsram.{side}{column}) {window}")
-                half = [f"low_bl{c}_{tag}" for c in range(COLUMNS) if c % 8 != address & 7]
-                halfb = [f"low_blb{c}_{tag}" for c in range(COLUMNS) if c % 8 != address & 7]
+            half = [f"low_bl{c}_{tag}" for c in range(COLUMNS) if c % 8 != address & 7]
+            halfb = [f"low_blb{c}_{tag}" for c in range(COLUMNS) if c % 8 != address & 7]
             terms = "+".join(f"(vdd-min({a},{b}))" for a, b in zip(half, halfb))
             lines.append(f".meas tran swing_{tag} param='({terms})/{len(half)}'")
             swings.append(f"swing_{tag}")
