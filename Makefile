@@ -8,14 +8,18 @@ GENERATED := spice/controller.spice spice/sram128x8.spice benches/macro.sp bench
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl fit fits size mismatch netlist views read test signoff check check-corner crossings layout wire_loads layout_png
+.PHONY: all rtl logic fit fits size mismatch netlist views read test signoff check check-corner crossings layout wire_loads layout_png vmin datasheet flow
 
 all: rtl fits size layout wire_loads netlist
 
 # controller from its RTL
 rtl:
 	TERM=xterm yosys -q -c scripts/synth.tcl
-	$(PYTHON) scripts/gates_to_spice.py build/rtl/controller.v -o build/rtl/controller.spice
+	$(PYTHON) scripts/gates_to_spice.py build/rtl/controller.json -o build/rtl/controller.spice
+
+# cocotb bench of the controller's kit-cell netlist in Icarus
+logic: rtl
+	$(PYTHON) logic/run.py --work build/logic/bench
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not one of: $(CORNERS)" >&2; exit 2;; esac
@@ -77,6 +81,20 @@ read: check-corner layout
 # each block's shortest bench once at the crossings of the supply and temperature ranges
 crossings:
 	$(PYTHON) scripts/crossings.py --work build/crossings --output doc/crossings.md
+
+# minimum supply of each mismatch sample, about two hours on four cores
+vmin: layout
+	$(PYTHON) scripts/vmin.py --work build/vmin --output doc/vmin.md --table doc/vmin.csv
+
+# datasheet from the last sign-off run; RUN names it, such as the commit and the command
+DATASHEET_RUN ?= build/signoff/sram128x8
+datasheet: layout
+	@test -n "$(RUN)" || { echo "datasheet: set RUN to the words that name the sign-off run" >&2; exit 2; }
+	$(PYTHON) scripts/datasheet.py --run $(DATASHEET_RUN) --column-run $(dir $(DATASHEET_RUN))column --name "$(RUN)"
+
+# the controller through the kit's OpenROAD flow, in build/flow
+flow: rtl
+	$(PYTHON) flow/run.py
 
 test:
 	$(PYTHON) -m pytest -q tests

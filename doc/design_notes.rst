@@ -74,3 +74,38 @@ Controller bench windows after wsel moved into the low phase
 
 Write and disturb benches on the schematic column
    The write and read-disturb benches built their column from schematic cells and bitline sections, so the write_flip and read_disturb rows were judged without the drawn column. Both benches now instantiate the drawn column, which signoff simulates from its extraction. At sf the write of 100 seeds still flips in every run, with at least 135 ps to spare before the far-end wordline falls (write, sf, extracted column). The SNM benches stay on the schematic bitcell: the extraction holds capacitance only, which a DC butterfly does not see, and LVS ties the drawn cell's devices to the schematic's sizes.
+
+The failures below were met while the controller's flow, its cocotb testbench, the split model and the minimum-supply sweep were built. Runs named ``ctrl_flow``, ``ctrl_bench`` and ``model`` are the command benches of ``signoff/sram128x8.toml``, run through ``signoff sim``.
+
+Clock-tree synthesis stopped on kept cells
+   With the latches and the pre_b clock buffer marked don't-touch, clock-tree synthesis stopped with ODB-0370, because they sat on the clock net it had to rewire. Only the cells that drive ports are kept now, and the tree is built on din_gate_n alone. clk drives wl_en, wen, rsel_b, pre_b and the latches directly, as in the whole circuit, since a tree on clk added about 0.2 ns to wl_en (``ctrl_flow``).
+
+Repair after the clock tree stopped
+   repair_timing after clock-tree synthesis stopped with ODB-0445. The tree is now built with ``-apply_ndr none``.
+
+pre_b driver removed by buffer removal
+   The flow's buffer removal took out the clkbuf_8 on pre_b and left the clk port driving 281 fF. The port drivers are marked don't-touch from the floorplan on.
+
+Hold repair blocked by borrowing latches
+   A latch that borrows shows zero setup slack, so hold repair would not add delay in front of it and din kept -0.18 ns of hold slack. After clock-tree synthesis the flow runs a second hold repair that may cost setup, with a setup margin of 0 and a hold margin of 0.2 ns, because a setup margin of 0.05 ns made repair speed the hold buffers up again after global routing.
+
+Setup missed on the read-leg gates
+   The first flow run missed setup by 0.65 ns at the slow Liberty corner, all on rsel_b. Synthesis had put rsel_off and clk through one and4bb_4 with a fanout of eight, then an or3b and the buf_8 line driver, 1.37 ns from rsel_off against a window of 0.9 ns (rsel_b must close 0.1 ns before sae) and 1.9 ns from clk against 1.28 ns. Each attempt below is ``ctrl_flow``, worst setup slack at the slow corner.
+
+   1. One inverter on rsel_off, a nand3_2 and a buf_16 for each line: -0.049 ns. The flow upsized the inverter, which loads the port.
+   2. One inv_8 on rsel_off, an and2 of clk, column and rd, and a nand2_8 that drives each line with no buffer behind it: -0.123 ns. The close path missed by 0.04 ns, and the rest came from or3b cells in the column decode.
+   3. As 2, with abc kept from cells with inverted inputs and the rsel_off inverter kept as drawn: -0.0075 ns, with hold at 0.33 ns and no routing violation.
+
+   At the transistor level the new gates close rsel_b 0.23 ns after rsel_off at ss, against 0.57 ns before, so the read legs close 0.15 to 0.22 ns earlier (macro, tt and ss, extracted column). The flow's model of rsel_off's driver, an inv_2, alone costs 0.22 ns of the window, and any structure needs two inverting stages after the port, so the last 8 ps need a stronger rsel_off driver in the row decoder, gated by rd so that writes leave the eight gates quiet. The row stands in ``signoff/pending``.
+
+Power attempt 5
+   The new read-leg gates swing 137 fF behind the rsel_off inverter in every access, writes included, because rsel_off toggles in writes too. The controller takes 2.44 pJ a read and 2.34 pJ a write against 2.15 and 1.98 pJ, and the power row went from 0.752 to 0.789 mW (macro, tt, extracted column). The rd-gated rsel_off driver above would take back the write half.
+
+Split model with a constant cell current
+   Equation (5) with the cell current at full wordline and a window from wordline rise to the closing of the read legs gave 531 mV at tt against 228 mV on the transistors (``model``, +133 %). The far-end wordline peaks at 1.59 V and spends much of its window on its edges. The model now steps equation (5) in time on the wordline, pre_b, rsel_b and sae waveforms of a timing block run at the same corner, with the cell current balanced between access device and driver, channel-length modulation from the drain sweep, charge sharing through the PMOS read leg by the square law on the fit's linear-region slope, the couplings of the extracted column and the neighbour's pull. That gave +9.0, +6.4 and then, with the half-selected bitlines free to load the wordline in the timing block, +3.4 % at tt. The worst corner is fs at 10.9 %: there the sense amplifier's tail conducts before sae reaches half the supply, and the input pair pulls the higher read line down, which a model of the sense amplifier as its input capacitance does not see.
+
+Access time of the model
+   The model's access time (``model/timing.py``, from the committed fits with no simulation) reads 1.09 ns at tt and 1.59 ns at ss against 1.91 and 2.83 ns on the whole circuit. Equation (2) gives 16.5 ps for a minimum inverter driving its twin at tt, where ngspice gives 26.9 ps, the clock buffer's high-threshold PMOS is not among the fitted devices, and the drawn column's sense amplifier is 230 ps slower from its wiring. The controller's cocotb testbench takes its read delay from this function, so its dout arrives early against the circuit. It must only come within the clock's high phase.
+
+Write failure at sf and 105 C with mismatch
+   ``make vmin`` found one of five mismatch samples at sf, 1.62 V and 105 C that did not write bit 7 of 0x7F, the far cell of the drawn column, at 1.62, 1.52 and 1.42 V. The locked write row is at sf and -40 C, where all 100 seeds of the write bench flip, and the crossings of ``doc/crossings.md`` have no mismatch. A rerun of the failing deck outside ``signoff`` drew other mismatch and wrote correctly, so the failing draw was not examined further. It is listed in the design review as open.

@@ -36,7 +36,7 @@ The architecture was reviewed before design work started, from the specification
      - Equation (4) as printed counts 8 cells on a bitline and no periphery, so the model's split comes out 2 to 3 times too large.
      - model row
      - The model counts 16 cells, the periphery and, for the selected column, the read line, from the block netlists.
-     - ``tests/test_model.py::test_net_load_known_answer`` and ``test_bitline_counts_the_rows``. The model agreement bench is not built yet.
+     - ``tests/test_model.py::test_net_load_known_answer`` and ``test_bitline_counts_the_rows``, and the model bench, whose split_error_pct the model_split_agreement row holds to 15 % at every corner.
    * - R6
      - Wire loads as lumped capacitance make every cell of a row see the same edge.
      - binding row
@@ -56,7 +56,7 @@ The architecture was reviewed before design work started, from the specification
      - CI did not fit in 120 minutes on two cores.
      - CI
      - A CPU budget for each bench, one thread a run and short fixed-seed runs.
-     - The time of each bench as signoff reports it. The run on two cores has not been made yet.
+     - The time of each bench as signoff reports it, and ``.ci/run`` held to two cores (README).
    * - S1
      - A write followed by a read fires the sense amplifiers in the low phase, because rd rises as the latches open while the sae tap is still high, and dout is overwritten.
      - function
@@ -121,3 +121,19 @@ The first cut was then reviewed by reading its netlists and benches and by runni
      - Four benches were run by no row.
      - Rows of the project's own configuration read their figures: decoder_read_pulses, decoder_write_pulses, decoder_read_sae, decoder_write_sae, column_read and controller_sequence.
      - ``signoff run signoff/sram128x8.toml``.
+   * - V11
+     - The model's split was never held to the transistors, and equation (5) with a constant cell current gave 531 mV at tt against 228 mV.
+     - The model steps equation (5) in time on waveforms of a timing block run at the same corner, with loads from the extracted column and a cell current from the fits (design notes).
+     - The model bench at every corner; the model_split_agreement row (worst 10.9 % at fs when built). The planted fault ``tests/faults/sense_amp_pair_length.patch`` must fail that row.
+   * - V12
+     - The controller had no logic-level testbench, and a wordline without a row, a read and a write at once, a write enable outside the pulse or precharge during the pulse would only show as wrong data at one corner.
+     - A cocotb testbench in Icarus of the gate-level netlist against a behavioural array that flags each of these, with fixed-seed random and directed sequences, and a reset test that counts unknown outputs.
+     - The logic_bench and logic_reset rows (ctrl_bench). The planted fault ``tests/faults/controller_wen_ungated.patch`` must fail logic_bench.
+   * - V13
+     - The read-leg gates missed setup by 0.65 ns at the slow Liberty corner of the controller's flow.
+     - rsel_b is driven by a nand2_8 from one inverter on rsel_off and an and2 of clk, column and rd, and abc may not use cells with inverted inputs.
+     - The logic_setup_slack row: -0.0075 ns after three attempts, still missed and in ``signoff/pending``. The fix left is a stronger rsel_off driver in the row decoder.
+   * - V14
+     - One of five mismatch samples at sf, 1.62 V and 105 C failed to write the far cell of the drawn column (``make vmin``).
+     - None yet. The write pulse in writes is timed by two replica cells, and the write row is only required at sf and -40 C.
+     - Open. ``doc/vmin.md`` lists the failure; no CI row covers sf at 105 C with mismatch on the whole circuit.

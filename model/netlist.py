@@ -26,12 +26,15 @@ class Subcircuit:
     devices: list
 
 
-def read(path):
-    """The first .subckt of a block file, with its MOSFETs (nets lower-cased)."""
+def read(path, subcircuit=None):
+    """The first .subckt of a block file, or the one named, with its MOSFETs (nets lower-cased)."""
     lines = _cards(Path(path).read_text())
-    head = next((line for line in lines if line.lower().startswith(".subckt")), None)
+    heads = [line for line in lines if line.lower().startswith(".subckt")]
+    if subcircuit is not None:
+        heads = [line for line in heads if len(line.split()) > 1 and line.split()[1].lower() == subcircuit.lower()]
+    head = heads[0] if heads else None
     if head is None:
-        raise NetlistError(f"{path}: no .subckt")
+        raise NetlistError(f"{path}: no .subckt{' ' + subcircuit if subcircuit else ''}")
     words = head.split()
     if len(words) < 2:
         raise NetlistError(f"{path}: a .subckt line without a name")
@@ -58,6 +61,26 @@ def read(path):
     if not devices:
         raise NetlistError(f"{path}: {name} holds no MOSFET")
     return Subcircuit(name, ports, devices)
+
+
+def capacitors(path, subcircuit):
+    """The capacitors of a named subcircuit, as (net, net, farads), nets lower-cased."""
+    found, inside, seen = [], False, False
+    for card in _cards(Path(path).read_text()):
+        words = card.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subcircuit.lower()
+            seen = seen or inside
+        elif head.startswith(".ends"):
+            inside = False
+        elif inside and head[0] == "c":
+            if len(words) < 4:
+                raise NetlistError(f"{path}: {words[0]} has no value")
+            found.append((words[1].lower(), words[2].lower(), _value(words[3], {}, f"{path}: {words[0]}")))
+    if not seen:
+        raise NetlistError(f"{path}: no .subckt {subcircuit}")
+    return found
 
 
 def key(device):

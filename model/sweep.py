@@ -27,10 +27,11 @@ def name(device):
     return f"{kind}_{width:g}_{length:g}".replace(".", "p")
 
 
-def deck(devices, corner_name, step=0.01):
-    entry = corner(corner_name)
-    vdd = entry["vdd"]
-    lines = [f"alpha-power sweep at {corner_name}", *model_lines(corner_name)]
+def deck(devices, corner_name, step=0.01, header=None, vdd=None):
+    """The sweep deck; a signoff header, which sets the models, temperature and vdd, can stand in for the kit's library lines."""
+    vdd = vdd or corner(corner_name)["vdd"]
+    models = [f".include {header}"] if header else model_lines(corner_name)
+    lines = [f"alpha-power sweep at {corner_name}", *models]
     lines += [f"vdd vdd 0 {vdd}", f"vgn gn 0 {vdd}", f"vdn dn 0 {vdd}", f"vgp gp 0 0", f"vdp dp 0 0"]
     for index, device in enumerate(devices):
         kind, width, length = device
@@ -58,12 +59,12 @@ def _table(path, count):
     return data[:, 0], data[:, 1::2]
 
 
-def run(devices, corner_name, folder=None):
+def run(devices, corner_name, folder=None, header=None, vdd=None):
     """Sweep every device at one corner; currents are returned as positive magnitudes."""
-    vdd = corner(corner_name)["vdd"]
+    vdd = vdd or corner(corner_name)["vdd"]
     work = Path(folder or tempfile.mkdtemp(prefix="fit-"))
     work.mkdir(parents=True, exist_ok=True)
-    (work / "sweep.sp").write_text(deck(devices, corner_name))
+    (work / "sweep.sp").write_text(deck(devices, corner_name, header=header, vdd=vdd))
     done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, capture_output=True, text=True, timeout=600)
     (work / "sweep.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^Error", done.stdout + done.stderr):

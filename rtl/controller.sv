@@ -19,9 +19,27 @@ module controller (
     logic       en_latched;
     logic       we_latched;
     logic [6:0] addr_latched;
-    logic [7:0] din_latched;
     logic [7:0] column;
     logic       din_gate_n;
+    logic       wl_en_core;
+    logic       wen_core;
+    logic [7:0] wsel_core;
+    logic       read_window;
+    logic [7:0] read_clock;
+    logic [7:0] wd_core;
+
+    // output drivers
+    line_driver wl_en_driver (.A(wl_en_core), .X(wl_en));
+    line_driver wen_driver (.A(wen_core), .X(wen));
+
+    for (genvar i = 0; i < 8; i++) begin : column_drivers
+        line_driver wsel_driver (.A(wsel_core[i]), .X(wsel[i]));
+        signal_driver wd_driver (.A(wd_core[i]), .X(wd[i]));
+    end
+
+    for (genvar i = 0; i < 4; i++) begin : row_drivers
+        signal_driver ra_driver (.A(addr_latched[i + 3]), .X(ra[i]));
+    end
 
     // input latches, open while clk is low
     reset_latch en_latch (.D(en), .GATE_N(clk), .RESET_B(rst_n), .Q(en_latched));
@@ -37,7 +55,7 @@ module controller (
     assign din_gate_n = clk | ~we;
 
     for (genvar i = 0; i < 8; i++) begin : din_latches
-        reset_latch din_latch (.D(din[i]), .GATE_N(din_gate_n), .RESET_B(rst_n), .Q(din_latched[i]));
+        reset_latch din_latch (.D(din[i]), .GATE_N(din_gate_n), .RESET_B(rst_n), .Q(wd_core[i]));
     end
 
     // clock phase gating
@@ -45,9 +63,9 @@ module controller (
     // within the low phase
     clock_buffer pre_b_driver (.A(clk), .X(pre_b));
 
-    assign wl_en = clk & en_latched;
-    assign rd    = en_latched & ~we_latched;
-    assign wen   = we_latched & wl_en;
+    assign wl_en_core = clk & en_latched;
+    assign rd         = en_latched & ~we_latched;
+    assign wen_core   = we_latched & wl_en_core;
 
     // column decode
     assign column = 8'b1 << addr_latched[2:0];
@@ -55,12 +73,19 @@ module controller (
     // wsel opens the write leg while the address settles in the low phase, so the
     // write waits only for wen. the write driver holds its lines high until then,
     // so the open leg meets the precharge at the same level.
-    assign wsel   = column & {8{we_latched & en_latched}};
+    assign wsel_core   = column & {8{we_latched & en_latched}};
+
+    // read select
     // rsel_off from the sense-enable chain closes the read leg before sae, so the
-    // sense amplifier's kickback never reaches the bitlines
-    assign rsel_b = ~(column & {8{rd & wl_en & ~rsel_off}});
-    assign ra     = addr_latched[6:3];
-    assign wd     = din_latched;
+    // sense amplifier's kickback never reaches the bitlines. it has 0.9 ns for that at
+    // the slow corner, so it passes only one inverter and the faster input of the
+    // line driver, with no buffer behind it.
+    window_inverter read_window_inverter (.A(rsel_off), .Y(read_window));
+
+    for (genvar i = 0; i < 8; i++) begin : read_selects
+        read_clock_gate read_gate (.A(clk), .B(column[i] & rd), .X(read_clock[i]));
+        select_driver rsel_b_driver (.A(read_window), .B(read_clock[i]), .Y(rsel_b[i]));
+    end
 
 endmodule
 
@@ -88,5 +113,47 @@ endmodule
 module clock_buffer (
     input  logic A,
     output logic X
+);
+endmodule
+
+// mapped onto the kit's buf_8 by synthesis
+(* blackbox *)
+module line_driver (
+    input  logic A,
+    output logic X
+);
+endmodule
+
+// mapped onto the kit's buf_4 by synthesis
+(* blackbox *)
+module signal_driver (
+    input  logic A,
+    output logic X
+);
+endmodule
+
+// mapped onto the kit's inv_8 by synthesis
+(* blackbox *)
+module window_inverter (
+    input  logic A,
+    output logic Y
+);
+endmodule
+
+// mapped onto the kit's and2_2 by synthesis
+(* blackbox *)
+module read_clock_gate (
+    input  logic A,
+    input  logic B,
+    output logic X
+);
+endmodule
+
+// mapped onto the kit's nand2_8 by synthesis
+(* blackbox *)
+module select_driver (
+    input  logic A,
+    input  logic B,
+    output logic Y
 );
 endmodule

@@ -69,18 +69,20 @@ def seconds(value):
     return f"{value * 1e9:.4g}n"
 
 
-def waveform(levels):
-    """PWL of a digital input that takes levels[k] for cycle k, changing SETUP after the previous rising edge."""
+def waveform(levels, change_after=SETUP):
+    """PWL of a digital input that takes levels[k] for cycle k, changing change_after the previous rising edge."""
     points = [f"0 {{{levels[0]}*vdd}}"]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
-            start = edge(cycle - 1) + SETUP
+            start = edge(cycle - 1) + change_after
             points += [f"{seconds(start)} {{{levels[cycle - 1]}*vdd}}", f"{seconds(start + EDGE)} {{{levels[cycle]}*vdd}}"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/sram128x8.spice", view="extracted"):
-    """cycles: list of (op, address, data); op is 'idle', 'write' or 'read'. view: the drawn column's netlist."""
+def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/sram128x8.spice", view="extracted",
+         change_after=SETUP):
+    """cycles: list of (op, address, data); op is 'idle', 'write' or 'read'. view: the drawn column's netlist.
+    change_after: when the inputs move, after the previous rising edge."""
     count = len(cycles)
     stop = edge(count - 1) + PERIOD
     lines = [title, f".include $ROOT/{netlist}", ""]
@@ -109,7 +111,7 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
         levels[f"d{i}"] = [(d >> i) & 1 for d in datas]
     for pin in pins:
         if pin not in ("clk", "rst_n"):
-            lines.append(f"v{pin} {pin}_source 0 {waveform(levels[pin])}")
+            lines.append(f"v{pin} {pin}_source 0 {waveform(levels[pin], change_after)}")
         lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
 
     lines += ["", "* stored data"]

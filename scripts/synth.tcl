@@ -8,6 +8,13 @@ foreach pattern {*lpflow* *probe* *tap* *fill* *decap* *diode* *conb* *macro*} {
     lappend dont_use -dont_use $pattern
 }
 
+# cells with an inverted input (A_N, B_N, C_N) pass it through a small inner inverter.
+# at the slow corner they left the column decode settling after the rising edge, so
+# abc goes without them.
+foreach pattern {*2b_* *3b_* *4b_* *4bb_* *2bb2* *21bo_* *21boi_* *21ba_* *21bai_*} {
+    lappend dont_use -dont_use $pattern
+}
+
 read_liberty -lib $liberty
 read_slang --keep-hierarchy rtl/controller.sv
 hierarchy -check -top controller
@@ -16,6 +23,11 @@ hierarchy -check -top controller
 # the hierarchy is kept only so that these instances can still be found here.
 chtype -set sky130_fd_sc_hd__dlrtn_1 t:reset_latch$*
 chtype -set sky130_fd_sc_hd__clkbuf_8 t:clock_buffer
+chtype -set sky130_fd_sc_hd__buf_8 t:line_driver
+chtype -set sky130_fd_sc_hd__buf_4 t:signal_driver
+chtype -set sky130_fd_sc_hd__inv_8 t:window_inverter
+chtype -set sky130_fd_sc_hd__and2_2 t:read_clock_gate
+chtype -set sky130_fd_sc_hd__nand2_8 t:select_driver
 hierarchy -top controller
 
 synth -top controller -flatten
@@ -33,6 +45,8 @@ opt_clean -purge
 check -assert
 select -assert-none t:$*
 select -assert-count 17 t:sky130_fd_sc_hd__dlrtn_1
+select -assert-none t:clock_buffer t:line_driver t:signal_driver t:window_inverter t:read_clock_gate t:select_driver
 stat -liberty $liberty
 
 write_verilog -noattr -noexpr build/rtl/controller.v
+write_json build/rtl/controller.json

@@ -20,16 +20,16 @@ def synthetic(drive=2.0e-4, vt=0.45, alpha=1.3, vdd=1.8):
 def test_fit_recovers_a_known_curve():
     vgs, ids = synthetic()
     fitted = alpha_power.fit_saturation(vgs, ids, 1.8)
-    assert fitted["alpha"] == pytest.approx(1.3, rel=0.02)
+    assert fitted["alpha"] == pytest.approx(1.3, rel=0.02, abs=0)
     assert fitted["vt"] == pytest.approx(0.45, abs=0.01)
-    assert fitted["drive"] == pytest.approx(2.0e-4, rel=0.05)
+    assert fitted["drive"] == pytest.approx(2.0e-4, rel=0.05, abs=0)
 
 
 def test_fit_tells_a_doubled_drive_apart():
     vgs, ids = synthetic()
     single = alpha_power.fit_saturation(vgs, ids, 1.8)
     double = alpha_power.fit_saturation(vgs, 2 * ids, 1.8)
-    assert double["drive"] / single["drive"] == pytest.approx(2.0, rel=0.02)
+    assert double["drive"] / single["drive"] == pytest.approx(2.0, rel=0.02, abs=0)
 
 
 def test_saturation_voltage_comes_back():
@@ -37,7 +37,7 @@ def test_saturation_voltage_comes_back():
     vds = np.linspace(0, 1.8, 91)
     ids = alpha_power.drain_current(1.8, vds, params, 1.8)
     found = alpha_power.fit_saturation_voltage(vds, ids, params, 1.8)
-    assert found["vd0"] == pytest.approx(0.6, rel=0.02)
+    assert found["vd0"] == pytest.approx(0.6, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("damage", ["short", "nan", "falling", "dead"])
@@ -69,9 +69,9 @@ def fitted_table():
 def test_net_load_known_answer():
     small = netlist.read(CASES / "load_small.spice")
     # net a: gate of xn1 (1 fF) and drain of xp1 (0.7 fF); xn2 is not on it
-    assert netlist.net_load(small, "a", fitted_table()) == pytest.approx(1.7e-15)
+    assert netlist.net_load(small, "a", fitted_table()) == pytest.approx(1.7e-15, rel=1e-6, abs=0)
     # net b: drain of xn1 (0.5), gate of xp1 (2.0), drain of xn2 (0.9)
-    assert netlist.net_load(small, "b", fitted_table()) == pytest.approx(3.4e-15)
+    assert netlist.net_load(small, "b", fitted_table()) == pytest.approx(3.4e-15, rel=1e-6, abs=0)
 
 
 def test_net_load_needs_every_device_fitted():
@@ -90,16 +90,16 @@ def test_garbled_netlist_fails(tmp_path):
 
 def test_bitline_counts_the_rows():
     # 16 cells of 1 fF, 5 fF of wire and 3 fF of periphery
-    assert sizing.bit_line_load(16, 1e-15, 5e-15, 3e-15) == pytest.approx(24e-15)
+    assert sizing.bit_line_load(16, 1e-15, 5e-15, 3e-15) == pytest.approx(24e-15, rel=1e-6, abs=0)
 
 
 def test_wordline_load_counts_two_access_gates_per_cell():
-    assert sizing.word_line_load(1e-15, 0, 0) == pytest.approx(128e-15)
+    assert sizing.word_line_load(1e-15, 0, 0) == pytest.approx(128e-15, rel=1e-6, abs=0)
 
 
 def test_kit_mismatch_at_minimum_size():
     # the size factor takes a minimum nfet_01v8 to about 55 mV
-    assert sizing.sigma_vt("nfet", 0.42, 0.15) == pytest.approx(0.055, rel=0.03)
+    assert sizing.sigma_vt("nfet", 0.42, 0.15) == pytest.approx(0.055, rel=0.03, abs=0)
     assert sizing.sigma_vt("nfet", 0.84, 0.15) < sizing.sigma_vt("nfet", 0.42, 0.15)
 
 
@@ -111,7 +111,7 @@ def test_read_rise_grows_as_the_driver_weakens():
 
 def test_read_failure_probability_falls_with_split():
     assert sizing.read_fail_probability(0.12, 0.01, 0.001) < sizing.read_fail_probability(0.06, 0.01, 0.001)
-    assert sizing.read_fail_probability(0.0, 0.01, 0.0) == pytest.approx(0.5)
+    assert sizing.read_fail_probability(0.0, 0.01, 0.0) == pytest.approx(0.5, rel=1e-6, abs=0)
 
 
 def drive_at(corner_name, device, vgs=1.62):
@@ -173,16 +173,16 @@ def test_driver_stages_refuse_garbled_loads(c_load, c_input, fanout):
 
 
 def test_optimum_fanout_known_answers():
-    assert sizing.optimum_fanout(0.0) == pytest.approx(math.e)
+    assert sizing.optimum_fanout(0.0) == pytest.approx(math.e, rel=1e-6, abs=0)
     assert sizing.optimum_fanout(1.0) == pytest.approx(3.591, abs=0.002)
     with pytest.raises(ValueError):
         sizing.optimum_fanout(float("nan"))
 
 
 def test_ratio_limit_widens_to_a_crossing_outside_its_range():
-    assert sizing.ratio_limit(lambda s: 1 / s, 0.01) == pytest.approx(100.0, rel=1e-6)
-    assert sizing.ratio_limit(lambda s: s, 0.05) == pytest.approx(0.05, rel=1e-6)
-    assert sizing.ratio_limit(lambda s: -s, -3.0) == pytest.approx(3.0, rel=1e-6)
+    assert sizing.ratio_limit(lambda s: 1 / s, 0.01) == pytest.approx(100.0, rel=1e-6, abs=0)
+    assert sizing.ratio_limit(lambda s: s, 0.05) == pytest.approx(0.05, rel=1e-6, abs=0)
+    assert sizing.ratio_limit(lambda s: -s, -3.0) == pytest.approx(3.0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("function", [lambda s: 1.0, lambda s: float("nan")])
@@ -206,24 +206,24 @@ def test_cell_ratio_limit_is_found_at_every_corner(corner_name):
 
 
 def test_half_selected_swing_known_answer():
-    assert sizing.half_selected_swing(100e-6, 50e-12, 10e-15) == pytest.approx(0.5)
-    assert sizing.half_selected_swing(100e-6, 100e-12, 10e-15) == pytest.approx(1.0)
+    assert sizing.half_selected_swing(100e-6, 50e-12, 10e-15) == pytest.approx(0.5, rel=1e-6, abs=0)
+    assert sizing.half_selected_swing(100e-6, 100e-12, 10e-15) == pytest.approx(1.0, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         sizing.half_selected_swing(100e-6, float("nan"), 10e-15)
 
 
 def test_replica_trip_known_answer_both_ways():
-    assert sizing.replica_trip_time(16e-15, 4, 100e-6, 1.8, 0.9) == pytest.approx(36e-12)
-    assert sizing.replica_trip_time(16e-15, 4, 100e-6, 1.8, 1.2) == pytest.approx(24e-12)
-    assert sizing.replica_cells(16e-15, 100e-6, 1.8, 0.9, 36e-12) == pytest.approx(4.0)
+    assert sizing.replica_trip_time(16e-15, 4, 100e-6, 1.8, 0.9) == pytest.approx(36e-12, rel=1e-6, abs=0)
+    assert sizing.replica_trip_time(16e-15, 4, 100e-6, 1.8, 1.2) == pytest.approx(24e-12, rel=1e-6, abs=0)
+    assert sizing.replica_cells(16e-15, 100e-6, 1.8, 0.9, 36e-12) == pytest.approx(4.0, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         sizing.replica_trip_time(16e-15, 0, 100e-6, 1.8, 0.9)
 
 
 def test_swing_time_in_saturation_and_linear_region():
     params = device_params()
-    assert sizing.swing_time(params, 10e-15, 1.8, 1.8, 0.9) == pytest.approx(90e-12)
-    assert sizing.swing_time(params, 10e-15, 1.8, 0.2, 0.1) == pytest.approx(10e-12 * math.log(3))
+    assert sizing.swing_time(params, 10e-15, 1.8, 1.8, 0.9) == pytest.approx(90e-12, rel=1e-6, abs=0)
+    assert sizing.swing_time(params, 10e-15, 1.8, 0.2, 0.1) == pytest.approx(10e-12 * math.log(3), rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         sizing.swing_time(params, 10e-15, 1.8, 0.1, 0.2)
 
@@ -231,16 +231,16 @@ def test_swing_time_in_saturation_and_linear_region():
 def test_stage_delay_counts_load_and_input_slope():
     # 10 fF at 100 uA and 1.8 V is 90 ps; the slope term is (1/2 - (1 - 0.5) / 2) = 0.25 of the edge
     params = device_params()
-    assert sizing.stage_delay(params, 10e-15, 1.8, 0.0) == pytest.approx(90e-12)
-    assert sizing.stage_delay(params, 10e-15, 1.8, 40e-12) == pytest.approx(100e-12)
+    assert sizing.stage_delay(params, 10e-15, 1.8, 0.0) == pytest.approx(90e-12, rel=1e-6, abs=0)
+    assert sizing.stage_delay(params, 10e-15, 1.8, 40e-12) == pytest.approx(100e-12, rel=1e-6, abs=0)
 
 
 def test_inverter_delays_take_own_load_and_the_right_edges():
     n = device_params(current=200e-6, cdrain=1e-15)
     p = device_params(current=100e-6, cdrain=1e-15)
     fall, rise = sizing.inverter_delays(n, p, 8e-15, 1.8)
-    assert fall == pytest.approx(sizing.stage_delay(n, 10e-15, 1.8, sizing.edge_time(p, 10e-15, 1.8)))
-    assert rise == pytest.approx(sizing.stage_delay(p, 10e-15, 1.8, sizing.edge_time(n, 10e-15, 1.8)))
+    assert fall == pytest.approx(sizing.stage_delay(n, 10e-15, 1.8, sizing.edge_time(p, 10e-15, 1.8)), rel=1e-6, abs=0)
+    assert rise == pytest.approx(sizing.stage_delay(p, 10e-15, 1.8, sizing.edge_time(n, 10e-15, 1.8)), rel=1e-6, abs=0)
     assert rise > fall
 
 
@@ -255,14 +255,14 @@ def test_chain_inverter_against_the_kit_liberty():
     n = sizing.scaled(fitted[nearest], 0.65)
     p = sizing.scaled(fitted["pfet_0p84_0p15"], 1.0)
     fall, _ = sizing.inverter_delays(n, p, LIBERTY_INV_1_INPUT, 1.8, LIBERTY_INPUT_TRANSITION / 0.6)
-    assert fall == pytest.approx(LIBERTY_INV_1_FALL, rel=0.2)
+    assert fall == pytest.approx(LIBERTY_INV_1_FALL, rel=0.2, abs=0)
 
 
 def test_scaled_device_doubles_drive_and_load():
     params = device_params(width=0.42)
     double = sizing.scaled(params, 0.84)
-    assert double["drive"] == pytest.approx(2 * params["drive"])
-    assert double["cgate"] == pytest.approx(2 * params["cgate"])
+    assert double["drive"] == pytest.approx(2 * params["drive"], rel=1e-6, abs=0)
+    assert double["cgate"] == pytest.approx(2 * params["cgate"], rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         sizing.scaled(params, 0.0)
 
@@ -277,15 +277,15 @@ def test_switching_threshold_moves_with_the_stack():
 def test_read_leg_and_precharge_known_answers():
     # sqrt(ln 20 * 3.6 kohm um * 10 fF * 100 uA / (9 * 0.4 fF / um * 0.18 V)) = 4.08 um
     width = sizing.read_leg_width(3.6e3, 0.4e-15, 9, 20e-15, 20e-15, 100e-6, 0.18, 0.05)
-    assert width == pytest.approx(math.sqrt(math.log(20) * 3.6e3 * 10e-15 * 100e-6 / (9 * 0.4e-15 * 0.18)))
-    assert width == pytest.approx(4.08, rel=0.01)
+    assert width == pytest.approx(math.sqrt(math.log(20) * 3.6e3 * 10e-15 * 100e-6 / (9 * 0.4e-15 * 0.18)), rel=1e-6, abs=0)
+    assert width == pytest.approx(4.08, rel=0.01, abs=0)
     # saturation all the way: 20 fF over 1.7 V at 100 uA is 340 ps, in a 680 ps window half the width
     params = device_params(vd0=0.05, width=1.0)
-    assert sizing.precharge_width(params, 20e-15, 1.8, 680e-12, 0.1) == pytest.approx(0.5)
+    assert sizing.precharge_width(params, 20e-15, 1.8, 680e-12, 0.1) == pytest.approx(0.5, rel=1e-6, abs=0)
 
 
 def test_pair_width_inverts_the_kit_formula():
-    assert sizing.pair_width(0.5, sizing.sigma_vt("nfet", 2.0, 0.5)) == pytest.approx(2.0, rel=1e-4)
+    assert sizing.pair_width(0.5, sizing.sigma_vt("nfet", 2.0, 0.5)) == pytest.approx(2.0, rel=1e-4, abs=0)
     assert sizing.pair_width(0.5, sizing.sigma_vt("nfet", 4.0, 0.5)) > sizing.pair_width(0.5, sizing.sigma_vt("nfet", 2.0, 0.5))
 
 
@@ -318,10 +318,10 @@ def test_replica_load_counts_cells_wire_and_periphery():
               "nfet_2_0p15": cap(2e-15, 1e-15), "pfet_2_0p15": cap(2e-15, 1e-15),
               "nfet_0p42_0p15": cap(0.4e-15, 0.3e-15), "pfet_0p84_0p15": cap(0.8e-15, 0.4e-15)}
     total, cells, wire = size.replica_load(decoder, size.replica_column(decoder), fitted)
-    assert cells == pytest.approx(4 * 0.3e-15)
-    assert wire == pytest.approx(1.6e-15)
+    assert cells == pytest.approx(4 * 0.3e-15, rel=1e-6, abs=0)
+    assert wire == pytest.approx(1.6e-15, rel=1e-6, abs=0)
     # periphery: precharge drain 0.2, pulse nand gates 2 + 2, end tap gates 0.4 + 0.8
-    assert total - cells - wire == pytest.approx(5.4e-15)
+    assert total - cells - wire == pytest.approx(5.4e-15, rel=1e-6, abs=0)
 
 
 def test_decoder_without_replica_cells_is_not_built(tmp_path):
@@ -355,7 +355,7 @@ def test_table_says_not_built():
 
 
 def test_offset_limit_is_read_and_a_missing_row_fails(tmp_path):
-    assert size.offset_limit() == pytest.approx(0.010)
+    assert size.offset_limit() == pytest.approx(0.010, rel=1e-6, abs=0)
     broken = tmp_path / "limits.toml"
     broken.write_text('[[spec]]\nname = "other"\nmax = 1\n')
     with pytest.raises(size.BuildError):

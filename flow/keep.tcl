@@ -1,0 +1,29 @@
+# The line drivers and the pre_b clock buffer, which the RTL names and which drive the
+# ports, keep their kit cell, because the whole circuit simulates exactly those sizes
+# against the array. So does the inverter on rsel_off: a weak inverter in the decoder
+# drives rsel_off, and a larger input there loses more than the larger cell gains.
+# Everything else is left to the flow.
+set block [ord::get_db_block]
+
+set kept 0
+foreach instance [$block getInsts] {
+    if {[string match "_*" [$instance getName]]} {
+        continue
+    }
+    foreach iterm [$instance getITerms] {
+        set net [$iterm getNet]
+        if {$net eq "NULL"} {
+            continue
+        }
+        if {([$iterm isOutputSignal] && [llength [$net getBTerms]]) || [$net getName] eq "rsel_off"} {
+            $instance setDoNotTouch 1
+            incr kept
+            break
+        }
+    }
+}
+if {!$kept} {
+    error "no port driver named in the RTL"
+}
+puts "dont_touch on $kept port drivers and rsel_off loads named in the RTL"
+
