@@ -108,4 +108,4 @@ Access time of the model
    The model's access time (``model/timing.py``, from the committed fits with no simulation) reads 1.09 ns at tt and 1.59 ns at ss against 1.91 and 2.83 ns on the whole circuit. Equation (2) gives 16.5 ps for a minimum inverter driving its twin at tt, where ngspice gives 26.9 ps, the clock buffer's high-threshold PMOS is not among the fitted devices, and the drawn column's sense amplifier is 230 ps slower from its wiring. The controller's cocotb testbench takes its read delay from this function, so its dout arrives early against the circuit. It must only come within the clock's high phase.
 
 Write failure at sf and 105 C with mismatch
-   ``make vmin`` found one of five mismatch samples at sf, 1.62 V and 105 C that did not write bit 7 of 0x7F, the far cell of the drawn column, at 1.62, 1.52 and 1.42 V. The locked write row is at sf and -40 C, where all 100 seeds of the write bench flip, and the crossings of ``doc/crossings.md`` have no mismatch. A rerun of the failing deck outside ``signoff`` drew other mismatch and wrote correctly, so the failing draw was not examined further. It is listed in the design review as open.
+   The first run of ``make vmin`` (``doc/vmin.md`` as committed in 71bac1a, on the controller before its read-leg gates changed) found one of five mismatch samples at sf, 1.62 V and 105 C that did not write bit 7 of 0x7F, the far cell of the drawn column, at 1.62, 1.52 and 1.42 V. The locked write row is at sf and -40 C, where all 100 seeds of the write bench flip, and the crossings of ``doc/crossings.md`` have no mismatch. A rerun of the failing deck outside ``signoff`` drew other mismatch and wrote correctly, so the failing draw was not examined further. The second run, on the final controller, passed all five samples there down to 1.52 V, but its draws differ because the device list changed, so this is no fix. It is listed in the design review as open.

@@ -56,7 +56,7 @@ The architecture was reviewed before design work started, from the specification
      - CI did not fit in 120 minutes on two cores.
      - CI
      - A CPU budget for each bench, one thread a run and short fixed-seed runs.
-     - The time of each bench as signoff reports it, and ``.ci/run`` held to two cores (README).
+     - The time of each bench as signoff reports it. ``.ci/run`` on a clean clone of commit 71bac1a took 40 minutes on 8 cores (202 core-minutes), over the aim of 30 minutes, and was not repeated on two cores, where its core-minutes point to well over 100 minutes. The model bench and its planted fault, each with a whole-circuit deck at five corners, are the first places to cut. Open.
    * - S1
      - A write followed by a read fires the sense amplifiers in the low phase, because rd rises as the latches open while the sae tap is still high, and dout is overwritten.
      - function
@@ -124,7 +124,7 @@ The first cut was then reviewed by reading its netlists and benches and by runni
    * - V11
      - The model's split was never held to the transistors, and equation (5) with a constant cell current gave 531 mV at tt against 228 mV.
      - The model steps equation (5) in time on waveforms of a timing block run at the same corner, with loads from the extracted column and a cell current from the fits (design notes).
-     - The model bench at every corner; the model_split_agreement row (worst 10.9 % at fs when built). The planted fault ``tests/faults/sense_amp_pair_length.patch`` must fail that row.
+     - The model bench at every corner; the model_split_agreement row (worst 10.9 % at fs in the CI run of commit 71bac1a). The planted fault ``tests/faults/sense_amp_pair_length.patch`` must fail that row.
    * - V12
      - The controller had no logic-level testbench, and a wordline without a row, a read and a write at once, a write enable outside the pulse or precharge during the pulse would only show as wrong data at one corner.
      - A cocotb testbench in Icarus of the gate-level netlist against a behavioural array that flags each of these, with fixed-seed random and directed sequences, and a reset test that counts unknown outputs.
@@ -134,6 +134,6 @@ The first cut was then reviewed by reading its netlists and benches and by runni
      - rsel_b is driven by a nand2_8 from one inverter on rsel_off and an and2 of clk, column and rd, and abc may not use cells with inverted inputs.
      - The logic_setup_slack row: -0.0075 ns after three attempts, still missed and in ``signoff/pending``. The fix left is a stronger rsel_off driver in the row decoder.
    * - V14
-     - One of five mismatch samples at sf, 1.62 V and 105 C failed to write the far cell of the drawn column (``make vmin``).
+     - One of five mismatch samples at sf, 1.62 V and 105 C failed to write the far cell of the drawn column in the first run of ``make vmin``. The second run, with other draws on the final controller, did not repeat it.
      - None yet. The write pulse in writes is timed by two replica cells, and the write row is only required at sf and -40 C.
-     - Open. ``doc/vmin.md`` lists the failure; no CI row covers sf at 105 C with mismatch on the whole circuit.
+     - Open. ``doc/vmin.md`` as committed in 71bac1a lists the failure; no CI row covers sf at 105 C with mismatch on the whole circuit.

@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parents[1]))
 import make_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -81,28 +82,50 @@ def sample_values(run, bench, name, corner):
     return values
 
 
-def spec_rows(run):
-    path = Path(run) / "spec" / "values.csv"
-    if not path.exists():
-        raise DataError(f"{path} is missing")
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
-        raise DataError(f"{path} has no rows of row, where, value, unit, netlist")
-    return rows
+SOURCES = {
+    "macro": "whole circuit, extracted column",
+    "pattern": "whole circuit, extracted column",
+    "offset": "extracted column",
+    "write": "extracted column",
+    "disturb": "extracted column",
+    "column": "extracted column",
+    "snm": "schematic cell",
+    "decoder": "schematic",
+    "ctrl": "schematic of the controller's cells",
+    "model": "model, against the whole circuit with the extracted column",
+    "ctrl_bench": "gate-level netlist in Icarus",
+    "ctrl_flow": "OpenROAD flow, slow and fast Liberty",
+}
 
 
-def statuses(run):
-    """Status of each row from spec/table.md, by row name."""
+def row_names(paths):
+    """Row name and figure by the label that spec/table.md gives it (its about, else its name)."""
+    found = {}
+    for path in paths:
+        for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            found[row.get("about", row["name"])] = (row["name"], row["figure"])
+    return found
+
+
+def worst_rows(run, config_paths):
+    """Each row of spec/table.md with its name, worst figure, where, source and status."""
     path = Path(run) / "spec" / "table.md"
     if not path.exists():
         raise DataError(f"{path} is missing")
-    found = {}
+    names = row_names(config_paths)
+    rows = []
     for line in path.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) >= 8:
-            found[cells[0]] = cells[7]
-    return found
+        if len(cells) != 8:
+            raise DataError(f"{path}: a line has {len(cells)} cells, not 8")
+        if cells[0] not in names:
+            raise DataError(f"{path}: row {cells[0]!r} is in neither configuration")
+        name, figure = names[cells[0]]
+        bench = figure.split(".")[0]
+        status = cells[7].replace(" on the schematic", "")
+        rows.append({"name": name, "limit": cells[1], "worst": cells[2], "unit": cells[3], "where": cells[4],
+                     "source": SOURCES.get(bench, bench), "status": status})
+    return rows
 
 
 def verdict(report):
@@ -143,12 +166,12 @@ def simulate_timing(work):
         return out
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        outs = dict(zip(("setup", "hold"), pool.map(one, ("setup", "hold"))))
-    results = {}
-    for kind, out in outs.items():
-        table = corner_figures(out, kind, ["bit_errors", "hold_errors", "access_ns"])
-        results[kind] = table
-    return results
+        list(pool.map(one, ("setup", "hold")))
+    return read_timing(work)
+
+
+def read_timing(work):
+    return {kind: corner_figures(work / kind, kind, ["bit_errors", "hold_errors", "access_ns"]) for kind in ("setup", "hold")}
 
 
 def read_raw(path):
@@ -311,14 +334,12 @@ def number(value, digits=3):
 
 
 def write(run, column_run, model_corners, timing, vmin_rows, run_name, doc):
-    rows = spec_rows(run)
-    status = statuses(run)
+    rows = worst_rows(run, [ROOT / "signoff/sram128x8.limits.toml", ROOT / "signoff/sram128x8.toml"])
     macro = corner_figures(run, "macro", ["access_ns", "split_mv", "wl_far_ns", "sae_ns", "bit_errors", "hold_errors"])
     power = corner_figures(run, "macro", ["power_mw", "energy_read_pj", "energy_write_pj"], ["tt"])["tt"]
     model = corner_figures(run, "model", ["split_mv", "transistor_split_mv", "split_error_pct", "offset_sigma_mv",
                                           "noise_mv"], model_corners)
     fail = corner_figures(run, "model", ["read_fail_log10"], model_corners, "_vdd_1.62")
-    sources = {"schematic": "schematic", "extracted": "extracted layout", "model": "model"}
 
     lines = ["# sram128x8 datasheet", "",
              "sram128x8 is a single-port 128 x 8 bit SRAM hard macro on the sky130A PDK. It holds 16 rows of 64 of its own 6T "
@@ -369,15 +390,15 @@ def write(run, column_run, model_corners, timing, vmin_rows, run_name, doc):
               f"Alternating reads and writes at 100 MHz draw {power['power_mw']:.3f} mW at tt (read {power['energy_read_pj']:.2f} pJ, "
               f"write {power['energy_write_pj']:.2f} pJ a cycle), from the macro bench of {run_name} on the whole circuit "
               "with the extracted column. The specification asks for at most 0.6 mW, so this row is missed; the design notes "
-              "give the cause and the four attempts.", "",
+              "give the cause and the five attempts.", "",
               "## Figures against the specification", "",
-              "Each row's worst figure over its corners, with its source, from `spec/values.csv` of the same run.", "",
-              "| Row | Where | Figure | Unit | Source | Status |", "|---|---|---:|---|---|---|"]
+              f"Each row's worst figure over its corners, from `spec/table.md` of {run_name}. `signoff` runs this "
+              "configuration as kind models and labels its netlists schematic, but column 63 is its extraction wherever "
+              "the source below says so.", "",
+              "| Row | Limit | Worst | Unit | Where | Source | Status |", "|---|---|---:|---|---|---|---|"]
     for row in rows:
-        value = float(row["value"]) if row["value"] not in ("", "none") else None
-        shown = "none" if value is None else number(value, 4)
-        lines.append(f"| {row['row']} | {row['where']} | {shown} | {row['unit']} | "
-                     f"{sources.get(row['netlist'], row['netlist'])} | {status.get(row['row'], 'not in table.md')} |")
+        lines.append(f"| {row['name']} | {row['limit']} | {row['worst']} | {row['unit']} | {row['where']} | "
+                     f"{row['source']} | {row['status']} |")
 
     lines += ["", "## Model", "",
               "The model (model/read.py) predicts the split at sense enable from the alpha-power fits, the loads of the "
@@ -400,7 +421,7 @@ def write(run, column_run, model_corners, timing, vmin_rows, run_name, doc):
     lines += ["", "## Minimum supply", "",
               "From `make vmin` (doc/vmin.md names its run): each fixed-seed mismatch sample of the whole circuit, with the "
               "extracted column, writes and reads a word at falling supplies.", "",
-              "| Corner | Temperature (C) | Highest lowest passing supply of the samples (V) | Lowest (V) |",
+              "| Corner | Temperature (C) | Lowest passing supply of the worst sample (V) | Of the best sample (V) |",
               "|---|---:|---:|---:|"]
     for (corner, temp), lows in sorted(vmin_rows.items()):
         shown = [low for low in lows if low is not None]
@@ -452,13 +473,14 @@ def main(argv=None):
     parser.add_argument("--work", default="build/datasheet")
     parser.add_argument("--vmin", default="doc/vmin.csv")
     parser.add_argument("--doc", default="doc")
+    parser.add_argument("--reuse-timing", action="store_true", help="read the setup and hold runs already in --work")
     args = parser.parse_args(argv)
     work = ROOT / args.work
     work.mkdir(parents=True, exist_ok=True)
     try:
         vmin_rows = vmin_summary(ROOT / args.vmin)
         model_corners = CORNERS
-        timing = simulate_timing(work)
+        timing = read_timing(work) if args.reuse_timing else simulate_timing(work)
         plots(args.run, work, work / "hold", vmin_rows, ROOT / args.doc)
         write(args.run, args.column_run, model_corners, timing, vmin_rows, args.name, ROOT / args.doc)
     except (DataError, OSError) as error:

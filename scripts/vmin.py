@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import make_bench  # noqa: E402
+from crossings import revision  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/vmin.toml"
@@ -160,19 +161,6 @@ def lowest_passing(results, corner, temp, index):
             break
         lowest = sample.vdd
     return lowest
-
-
-def revision():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "rtl", "scripts"], cwd=ROOT,
-                                 capture_output=True, text=True, check=True).stdout.splitlines()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    if changed:
-        return f"commit {commit} with uncommitted changes to {', '.join(line[3:] for line in changed)}"
-    return f"commit {commit}"
 
 
 def csv_text(results):

@@ -69,9 +69,30 @@ def test_read_raw_truncated_or_not_raw_fails(tmp_path):
         datasheet.read_raw(path)
 
 
-def test_spec_rows_need_the_columns(tmp_path):
+def test_worst_rows_name_each_row_and_its_source(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "read_access"\nfigure = "macro.access_ns"\nabout = "clock to dout"\n'
+                      '[[spec]]\nname = "snm_mean"\nfigure = "snm.read_snm_mv"\n')
     folder = tmp_path / "spec"
     folder.mkdir()
-    (folder / "values.csv").write_text("row,value\nread_access,2.86\n")
+    header = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    (folder / "table.md").write_text(header + "| clock to dout | at most 4 | 2.86 | ns | ss | 1.3 | 2.86 | met on the schematic |\n"
+                                     "| snm_mean | at least 50 | 328 | mV | fs | 328 | 420 | met on the schematic |\n")
+    rows = datasheet.worst_rows(tmp_path, [config])
+    assert [row["name"] for row in rows] == ["read_access", "snm_mean"]
+    assert rows[0]["source"] == "whole circuit, extracted column" and rows[1]["source"] == "schematic cell"
+    assert rows[0]["status"] == "met" and rows[0]["worst"] == "2.86"
+
+
+def test_worst_rows_fail_on_an_unknown_or_cut_row(tmp_path):
+    config = tmp_path / "rows.toml"
+    config.write_text('[[spec]]\nname = "read_access"\nfigure = "macro.access_ns"\n')
+    folder = tmp_path / "spec"
+    folder.mkdir()
+    header = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    (folder / "table.md").write_text(header + "| other_row | at most 4 | 2.86 | ns | ss | 1.3 | 2.86 | met |\n")
     with pytest.raises(datasheet.DataError):
-        datasheet.spec_rows(tmp_path)
+        datasheet.worst_rows(tmp_path, [config])
+    (folder / "table.md").write_text(header + "| read_access | at most 4 | 2.86 |\n")
+    with pytest.raises(datasheet.DataError):
+        datasheet.worst_rows(tmp_path, [config])

@@ -28,13 +28,13 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 ## Results
 
-Figures are from the sign-off run that `.ci/run` made on a clean clone of commit 9d54b0e (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`). In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure.
+Figures are from the sign-off run that `.ci/run` made on a clean clone of commit 71bac1a (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`). In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | read access, clock edge to dout | at most 4 ns | 2.86 ns | ss | extracted column in the whole circuit | met |
 | bitline split at sense enable, 15 cells opposite, neighbour column against it | at least 120 mV | 162 mV | ss | extracted column in the whole circuit | met |
-| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.752 mW | tt | extracted column in the whole circuit | missed, pending |
+| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.789 mW | tt | extracted column in the whole circuit | missed, pending |
 | function, whole circuit at 0x7F and at 0x6A and 0x7B, every corner (bit errors) | 0 | 0 | all | extracted column in the whole circuit | met |
 | function, longer pattern at tt (bit errors) | 0 | 0 | tt | extracted column in the whole circuit | met |
 | dout held through writes and idle cycles (errors) | 0 | 0 | all | extracted column in the whole circuit | met |
@@ -43,23 +43,40 @@ Figures are from the sign-off run that `.ci/run` made on a clean clone of commit
 | storage-node rise in a read | at most 350 mV | 120 mV | fs | extracted column | met |
 | read SNM at 1.62 V, mean of 40 seeds | at least 50 mV | 328 mV | fs | schematic cell (DC, which a capacitance-only extraction does not change) | met |
 | read SNM sigma at 1.62 V, 40 seeds | at most 190 mV | 12.7 mV | fs | schematic cell (DC) | met |
+| model against transistors on split | within 15 % | 10.9 % | fs | model against the whole circuit with the extracted column | met |
+| controller testbench against the behavioural array (failures) | 0 | 0 | | gate-level netlist in Icarus | met |
+| unknown controller outputs after reset | 0 | 0 | | gate-level netlist in Icarus | met |
+| controller setup slack, slow and fast Liberty with 5 % derate | at least 0 | -0.0075 ns | slow | OpenROAD flow, routed | missed, pending |
+| controller hold slack | at least 0 | 0.31 ns | fast | OpenROAD flow, routed | met |
+| controller routing violations | 0 | 0 | | OpenROAD flow | met |
 | access, stretch | at most 3 ns | 2.86 ns | ss | extracted column in the whole circuit | met |
-| model against transistors on split | within 15 % | | | model | not built, pending |
-| read-failure probability, stretch | at most 1e-9 | | | model | not built |
+| read-failure probability per access at 1.62 V, stretch | at most 1e-9 | below 1e-333 | ss | model | met |
 
-The drawn column (`signoff run signoff/column.toml`, same run) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS (137 devices, 32 ports), covers 1166 um2 and carries 211.6 fF of extracted wiring. Its planted layout fault (a latch finger's gate on the wrong net) is caught by LVS, and the planted circuit fault (the sense amplifier's inputs crossed) by the column_read row.
+The drawn column (`signoff run signoff/column.toml`, same run) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 211.6 fF of extracted wiring. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
 
 The macro bench at each corner, from the same run (times from the clock's rising edge):
 
 | Corner | Access (ns) | Split (mV) | Far wordline rise / fall (ns) | Read legs closed (ns) | sae (ns) | Half-selected swing (mV) | Read lines after sae, dip / left (mV) |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 1.92 | 219 | 0.59 / 0.82 | 1.17 | 1.32 | 785 | 673 / 166 |
-| ss | 2.86 | 162 | 0.85 / 1.18 | 1.71 | 1.92 | 601 | 570 / 147 |
-| sf | 2.35 | 176 | 0.68 / 0.96 | 1.40 | 1.57 | 628 | 552 / 135 |
-| ff | 1.34 | 296 | 0.42 / 0.60 | 0.88 | 0.94 | 1073 | 799 / 211 |
-| fs | 1.70 | 238 | 0.53 / 0.74 | 1.03 | 1.19 | 912 | 788 / 184 |
+|---|---:|---:|---|---:|---:|---:|---|
+| tt | 1.92 | 216 | 0.59 / 0.82 | 1.02 | 1.32 | 786 | 671 / 162 |
+| ss | 2.86 | 162 | 0.85 / 1.18 | 1.49 | 1.92 | 601 | 569 / 145 |
+| sf | 2.35 | 176 | 0.68 / 0.96 | 1.23 | 1.57 | 630 | 551 / 134 |
+| ff | 1.34 | 285 | 0.42 / 0.60 | 0.75 | 0.94 | 1057 | 790 / 198 |
+| fs | 1.70 | 233 | 0.53 / 0.74 | 0.91 | 1.19 | 912 | 783 / 177 |
 
-At tt a read takes 7.89 pJ and a write 7.15 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.752 mW. By supply group, per read and per write: array 1.43 and 2.86 pJ, sense amplifiers and write drivers 1.99 and 0.55 pJ, row decoder 2.31 and 1.75 pJ, controller 2.15 and 1.98 pJ. The drawn cell is 7.43 um wide, so each line across the array (wordline, pre_b, wsel, rsel_b, wen, sae) carries about 91 fF of wire. The four attempts at the power row and what the next one needs are in `doc/design_notes.rst`.
+At tt a read takes 8.23 pJ and a write 7.55 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.789 mW. By supply group, per read and per write: array 1.43 and 2.84 pJ, sense amplifiers and write drivers 1.99 and 0.58 pJ, row decoder 2.36 and 1.79 pJ, controller 2.44 and 2.34 pJ. The drawn cell is 7.43 um wide, so each line across the array (wordline, pre_b, wsel, rsel_b, wen, sae) carries about 91 fF of wire. The controller's read-leg gates, which nearly close its setup slack, cost 0.037 mW of it. The five attempts at the power row and what the next one needs are in `doc/design_notes.rst`.
+
+The model bench (same run) predicts the split at every corner from alpha-power fits, extracted loads, the sense amplifier's offset (20 seeds) and its noise (an estimate from `.noise`), all simulated in the same run, and simulates the split itself on the whole circuit:
+
+| Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset sigma (mV) | Noise (mV rms) |
+|---|---:|---:|---:|---:|---:|
+| tt | 233 | 225 | 3.2 | 4.4 | 1.17 |
+| ss | 174 | 168 | 3.8 | 4.2 | 1.55 |
+| sf | 181 | 180 | 0.6 | 3.9 | 0.61 |
+| ff | 319 | 302 | 5.5 | 4.5 | 0.88 |
+| fs | 271 | 244 | 10.9 | 4.9 | 1.45 |
+
+`make vmin` (outside CI, `doc/vmin.md`) sweeps the supply of the whole circuit with five mismatch samples at ss and sf, -40 and 105 C. On commit 71bac1a every sample passes down to 1.52 V, and the worst lowest passing supply is 1.52 V at sf. An earlier run, on the controller before its read-leg gates changed, had one sample at sf and 105 C that failed to write the far cell of the drawn column already at 1.62 V; the design review lists it as open.
 
 ![The drawn critical column: 16 bitcells in two groups between tap rows, then precharge and mux leg, write driver, sense amplifier and output latch](doc/column_layout.png)
 
@@ -123,7 +140,7 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages (and Icarus Verilog from Debian's packages where it is missing), builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-A whole `.ci/run` on a clean clone of commit 9d54b0e, with an empty HOME and no other simulation running, took 12 minutes 59 seconds on 8 cores and used 95 core-minutes. Inside that run the whole-circuit macro bench took at most 6.5 minutes a corner, the pattern bench 4.2 minutes, the disturb bench 2.1 minutes, the decoder bench 1 minute, and each sample of the write, offset and SNM benches under 20 seconds; every bench's `minutes` is at least three times its time there. The same run, on a clean clone of commit 48a32af (the same circuit and benches, with these figures added) held to two cores with `taskset -c 0,1`, took 47 minutes 23 seconds, also green, with the macro bench at most 6.4 minutes a corner.
+A whole `.ci/run` on a clean clone of commit 71bac1a, with an empty HOME and no other simulation running, took 39 minutes 47 seconds on 8 cores and used 202 core-minutes, so it misses the aim of 30 minutes. Inside that run the spec check took 22 minutes and the planted faults 14 minutes. The macro bench took at most 9.6 minutes a corner, the model bench at most 5.8 minutes, the controller flow 1.3 minutes and the cocotb testbench 10 seconds; every bench's `minutes` is at least three times its time there. The run was not repeated on two cores for this commit. From its core-minutes it would take well over 100 minutes there. The earlier circuit without the model, logic and flow benches (commit 48a32af) took 47 minutes 23 seconds on two cores. The model bench and its planted fault, each at five corners with a whole-circuit deck, are the first places to cut.
 
 ## Documents
 
