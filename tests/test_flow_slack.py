@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -15,6 +14,29 @@ def openroad(script, folder, environment=None):
                           env=environment, cwd=folder)
 
 
+# one net, no resistance or capacitance, so the slack is the cells' alone
+PARASITICS = """*SPEF "IEEE 1481-1998"
+*DESIGN "top"
+*DATE "0"
+*VENDOR "0"
+*PROGRAM "0"
+*VERSION "0"
+*DESIGN_FLOW "0"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+*D_NET d 0
+*CONN
+*P d I
+*I hold_latch:D I
+*END
+"""
+
+
 @pytest.fixture(scope="module")
 def results(tmp_path_factory):
     """The feedthrough and latch of the cases folder as a final layout database, no parasitics."""
@@ -26,7 +48,7 @@ def results(tmp_path_factory):
                       f"read_liberty {LIBERTY}\nread_verilog {CASES / 'top.v'}\nlink_design top\n"
                       f"write_db {folder / '6_final.odb'}\n")
     assert openroad(script, folder).returncode == 0
-    shutil.copy(CASES / "final.spef", folder / "6_final.spef")
+    (folder / "6_final.spef").write_text(PARASITICS)
     return folder
 
 
