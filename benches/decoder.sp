@@ -132,7 +132,12 @@ xs6 sae pre_b vdd 0 sense_load
 xs7 sae pre_b vdd 0 sense_load
 csae sae 0 {64*periphery_wire_c}
 
-.save v(vdd) v(wl_en) v(sae) v(wl15_far) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6)
+* rsel_off load
+* 16 cell pitches of wire to the controller, and the controller's inv_8 on it
+crsel_off rsel_off 0 {16*periphery_wire_c}
+xrsel_load rsel_off rsel_on vdd 0 row_decoder_inv wn=5.2 wp=8.0
+
+.save v(vdd) v(wl_en) v(sae) v(rsel_off) v(xdecoder.rsel_off_b) v(wl15_far) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6)
 + v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .tran 5p 18n
 
@@ -145,6 +150,9 @@ meas tran t_en when v(wl_en)=$&half rise=1
 meas tran t_wl_rise when v(wl15_far)=$&half rise=1
 meas tran t_wl_fall when v(wl15_far)=$&half fall=1
 meas tran t_sae when v(sae)=$&half rise=1
+meas tran t_wl_near when v(wl15)=$&half rise=1
+meas tran t_ro_drive when v(xdecoder.rsel_off_b)=$&half fall=1
+meas tran t_ro when v(rsel_off)=$&half rise=1
 let wl_far_rise_ns = (t_wl_rise - t_en) * 1e9
 let wl_far_fall_ns = (t_wl_fall - t_en) * 1e9
 let wl_pulse_ns = (t_wl_fall - t_wl_rise) * 1e9
@@ -155,6 +163,15 @@ echo wl_far_fall_ns = $&wl_far_fall_ns
 echo wl_pulse_ns = $&wl_pulse_ns
 echo sae_rise_ns = $&sae_rise_ns
 echo sae_to_wl_fall_ns = $&sae_to_wl_fall_ns
+
+* times that the controller's timing constraints take, after wl_en: the
+* wordline's near end, and rsel_off at its driver's input and at its output
+let wl_near_rise_ns = (t_wl_near - t_en) * 1e9
+let rsel_off_drive_ns = (t_ro_drive - t_en) * 1e9
+let rsel_off_rise_ns = (t_ro - t_en) * 1e9
+echo wl_near_rise_ns = $&wl_near_rise_ns
+echo rsel_off_drive_ns = $&rsel_off_drive_ns
+echo rsel_off_rise_ns = $&rsel_off_rise_ns
 
 * pulse counts
 * Rising crossings of vdd/2 in each cycle, summed over all 16 wordlines at the
@@ -174,6 +191,10 @@ let high = v(sae) gt half
 let up = (high[1,n-1] - high[0,n-2]) gt 0
 let sae_pulses = mean(up * in_read) * (n - 1)
 let sae_write_pulses = mean(up * in_write) * (n - 1)
+let high = v(rsel_off) gt half
+let up = (high[1,n-1] - high[0,n-2]) gt 0
+let rsel_off_pulses = mean(up * in_read) * (n - 1)
+let rsel_off_write_pulses = mean(up * in_write) * (n - 1)
 let wl_pulses = wl_read
 if wl_write > wl_read
   let wl_pulses = wl_write
@@ -182,6 +203,8 @@ echo wl_pulses = $&wl_pulses
 echo wl_write_pulses = $&wl_write
 echo sae_pulses = $&sae_pulses
 echo sae_write_pulses = $&sae_write_pulses
+echo rsel_off_pulses = $&rsel_off_pulses
+echo rsel_off_write_pulses = $&rsel_off_write_pulses
 .endc
 
 .end

@@ -2,13 +2,15 @@ create_clock -name clk -period 10 [get_ports clk]
 
 # array timing
 # Times after wl_en in the decoder testbench at ss: the near and far ends of the wordline,
-# rsel_off and sae (sae_rise_ns and wl_far_rise_ns, the other two from the same run). They
-# count here from wl_en's own budget, and every deadline keeps a margin of 0.1 ns.
+# the input of rsel_off's driver and sae (wl_near_rise_ns, wl_far_rise_ns, rsel_off_drive_ns
+# and sae_rise_ns). They count here from wl_en's own budget, and every deadline keeps a
+# margin of 0.1 ns. rsel_off's time is taken at its driver's input, because the driving
+# cell below adds that driver's delay.
 set wl_en_budget 0.7
 set wordline_near [expr {$wl_en_budget + 0.46}]
 set wordline_far [expr {$wl_en_budget + 0.52}]
-set rsel_off_rise [expr {$wl_en_budget + 0.58}]
-set sae_rise [expr {$wl_en_budget + 1.58}]
+set rsel_off_rise [expr {$wl_en_budget + 0.57}]
+set sae_rise [expr {$wl_en_budget + 1.57}]
 set margin 0.1
 
 # The sense-enable chain is a virtual clock whose rising edge is rsel_off's.
@@ -26,11 +28,11 @@ set chain [get_ports rsel_off]
 
 # drivers
 # Times count from the clk pin, where the access starts, so clk gets an edge and no driver.
-# rsel_off comes from the decoder's 0.84/1.68 um inverter, nearest the kit's inv_2 on its
-# rising edge, through 16 cell pitches of wire.
+# rsel_off comes from the decoder's 2.6/4.0 um inverter, the kit's inv_4 in its widths with
+# a standard-threshold PMOS where the kit's is high-threshold, through 16 cell pitches of wire.
 set_input_transition 0.15 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $chain
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y $chain
 
 # array loads
 # Lines that cross the array carry 63 cell pitches of wire at periphery_wire_c (1.443 fF)

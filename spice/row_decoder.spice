@@ -201,8 +201,17 @@ xtp7 tp6 tp7 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 
 * read-leg release
 * rsel_off closes the read legs through the controller before sae fires, so that
-* the sense amplifier's kickback stays on the read lines and off the bitlines.
-xro ts5 rsel_off vdd vss row_decoder_inv wn=0.84 wp=1.68
+* the sense amplifier's kickback stays on the read lines and off the bitlines. It
+* rises in reads only: a write keeps its read legs shut, so rsel_off and the
+* controller's read-leg gates behind it stay quiet. The NAND takes the tap one
+* stage up the chain, where ts4 rises as ts5 falls.
+* ts4 at the inner input for speed; 2.1 um of gate on ts4, against the 2.52 um
+* that the inverter this replaces put on ts5
+xro_b ts4 rd rsel_off_b vdd vss row_decoder_nand2 wn=1.26 wp=0.84
+* the kit's inv_4 widths with the faster standard-threshold PMOS, so that the
+* controller flow's inv_4 driving cell is a slower model of it; drives 16 cell
+* pitches of wire and the controller's inv_8
+xro rsel_off_b rsel_off vdd vss row_decoder_inv wn=2.6 wp=4.0
 
 * sense enable, reads only
 xsae_b ts16 rd tp7 sae_b vdd vss row_decoder_nand3 wn=2.5 wp=1.7
