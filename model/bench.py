@@ -23,14 +23,18 @@ OFFSET_STEPS = 7
 COMMON_MODE_DROP = 0.1
 ROW, COLUMN = 15, make_sram.CRITICAL_COLUMN
 ADDRESS, NEIGHBOUR_ADDRESS = 0x7F, 0x7E
+# the word of column 63 in row 11, the other row that the whole circuit holds as transistors
+ONE_ADDRESS, ONE_NEIGHBOUR_ADDRESS = 0x6F, 0x6E
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICE_INIT = ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
-# reads of the transistor deck: the far cell of column 63 read as 0 and then as 1, each
-# with 0x7E beside it as the macro bench has it (0x00, then 0xFF against the high bl)
-CYCLES = [("read", ADDRESS, 0), ("write", ADDRESS, 0xFF), ("write", NEIGHBOUR_ADDRESS, 0xFF), ("read", ADDRESS, 0)]
-READS = {0: 0, 1: 3}
+# reads of the transistor deck: column 63 read as 0 in its far cell and then as 1 in row 11,
+# each with column 62 beside it holding the same bit, as the macro bench has it (0x00, then
+# 0xFF against the high bl). The words start at these values, so the deck is two cycles long
+# where writing them took four; dout starts at 0xFF, so each read must change it.
+CYCLES = [("read", ADDRESS, 0), ("read", ONE_ADDRESS, 0)]
+READS = {0: 0, 1: 1}
 
 
 class BenchError(RuntimeError):
@@ -411,6 +415,8 @@ def transistor_deck(ctx):
     cells = {(row, COLUMN): 0 for row in range(16)}
     make_bench.word_initial(cells, ADDRESS, 0x00)
     make_bench.word_initial(cells, NEIGHBOUR_ADDRESS, 0x00)
+    make_bench.word_initial(cells, ONE_ADDRESS, 0xFF)
+    make_bench.word_initial(cells, ONE_NEIGHBOUR_ADDRESS, 0xFF)
     text = make_bench.deck("model bench: the far cell of column 63 read as 0 and as 1", CYCLES, make_bench.MACRO_ROWS,
                            cells, dout_initial=0xFF)
     whole = (ROOT / "spice" / "sram128x8.spice").read_text().replace("$ROOT", str(ROOT))
@@ -421,10 +427,25 @@ def transistor_deck(ctx):
         raise BenchError("the bench generator no longer includes spice/sram128x8.spice or has no .tran")
     stop = make_bench.edge(len(CYCLES) - 1) + 0.45 * make_bench.PERIOD
     kept = [line for line in text.split("\n") if not line.startswith(".meas") or KEPT.match(line)]
+    kept[kept.index(".end"):kept.index(".end")] = split_measures(text)
     text = "\n".join(kept).replace(run[0], f".tran {run[1]} {make_bench.seconds(stop)}")
     text = re.sub(r"to=(\S+)", lambda m: f"to={make_bench.seconds(stop)}" if float(m[1].rstrip("n")) * 1e-9 > stop else m[0], text)
     return text.replace(include, "\n".join([f".include {ctx['header']}", f".include {ctx['netlist']}",
                                             ".include kit_cells.spice", ".include sram128x8.spice"]))
+
+
+def split_measures(text):
+    """The generator measures the split only in reads of the far cells; the read of ONE_ADDRESS gets the
+    same three measures here, the read line of bit 7 minus its twin at sae's rise."""
+    cycle = CYCLES.index(("read", ONE_ADDRESS, 0))
+    if re.search(rf"(?m)^\.meas tran split_c{cycle} ", text):
+        return []
+    start = make_bench.edge(cycle)
+    window = f"from={make_bench.seconds(start)} to={make_bench.seconds(start + make_bench.PERIOD - 0.2e-9)}"
+    top = make_bench.BITS - 1
+    return [f".meas tran rbl_c{cycle} find v(xsram.rbl{top}) when v(xsram.sae)='vdd/2' rise=1 {window}",
+            f".meas tran rblb_c{cycle} find v(xsram.rblb{top}) when v(xsram.sae)='vdd/2' rise=1 {window}",
+            f".meas tran split_c{cycle} param='rbl_c{cycle}-rblb_c{cycle}'"]
 
 
 def transistor_split(ctx):
