@@ -99,19 +99,9 @@ flow: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn column's run (its DRC, LVS, extraction and two short benches) goes beside the whole
-# circuit's, into its own log that is printed whole once it ends: it fills cores that the whole
-# circuit's longest benches leave idle.
 signoff:
-	@test "$(CONFIGS)" = "signoff/column.toml signoff/sram128x8.toml" || \
-	    { echo "signoff: the configurations are $(CONFIGS), and this target runs column and sram128x8" >&2; exit 1; }
-	@mkdir -p build
-	@status=0; \
-	signoff run signoff/column.toml > build/column.signoff.log 2>&1 & column=$$!; \
-	signoff run signoff/sram128x8.toml || status=1; \
-	wait $$column || status=1; \
-	cat build/column.signoff.log; \
-	echo "pending:"; cat signoff/pending; \
-	exit $$status
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "pending:"
+	@cat signoff/pending
 
 check: all test signoff

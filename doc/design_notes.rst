@@ -100,10 +100,10 @@ Setup missed on the read-leg gates
 
    4. rsel_off from a NAND2 of ts4 and rd and an inverter of the kit's inv_4 widths, in place of the 0.84/1.68 um inverter on ts5. The decoder testbench now loads rsel_off as the controller does (16 cell pitches of wire and an inv_8's gates) and prints the times that the constraints take. Its ss run gave 0.57 ns from wl_en to the driver's input, 0.68 ns to rsel_off and 1.57 ns to sae. The constraint file had taken rsel_off at 0.58 ns at the driver's output and then added an inv_2's delay on top; it now takes the driver's input, with inv_4 as the driving cell (``signoff sim ... decoder --corner ss``). ``ctrl_flow``: setup +0.054 ns at the slow corner, hold 0.31 ns, no routing violation. The row is met.
 
-   The stronger driver closes the read legs earlier: at tt on the schematic column the legs close 0.93 ns after the edge against 1.02 ns, sae fires at 1.32 ns in both, and the split falls from 216 to 202 mV (``signoff sim ... macro --corner tt`` on both versions). Average power moved from 0.7889 to 0.7873 mW in the same two runs: rsel_off now stays low in writes (decoder testbench, ``rsel_off_write_pulses`` 0), so a write takes 7.46 pJ against 7.55 pJ, but a read takes 8.29 pJ against 8.23 pJ, the decoder's share growing by 0.05 pJ with the inv_4.
+   The stronger driver closes the read legs earlier: at tt, on the whole circuit with the extracted column, the legs close 0.93 ns after the edge against 1.02 ns, sae fires at 1.32 ns in both, and the split falls from 216 to 202 mV (``signoff sim ... macro --corner tt`` on both versions). At ss the legs close at 1.36 ns against 1.49 ns and the split is 157 mV against 162 mV (the sign-off runs of commits b7bc047 and 71bac1a), still 37 mV above its row. Average power moved from 0.7889 to 0.7873 mW in the same two runs: rsel_off now stays low in writes (decoder testbench, ``rsel_off_write_pulses`` 0), so a write takes 7.46 pJ against 7.55 pJ, but a read takes 8.29 pJ against 8.23 pJ, the decoder's share growing by 0.05 pJ with the inv_4.
 
 Power attempt 5
-   The new read-leg gates swing 137 fF behind the rsel_off inverter in every access, writes included, because rsel_off toggles in writes too. The controller takes 2.44 pJ a read and 2.34 pJ a write against 2.15 and 1.98 pJ, and the power row went from 0.752 to 0.789 mW (macro, tt, extracted column). The rd-gated rsel_off driver of setup attempt 4 took back 0.09 pJ of the write and added 0.06 pJ to the read: 0.787 mW on the schematic column at tt.
+   The new read-leg gates swing 137 fF behind the rsel_off inverter in every access, writes included, because rsel_off toggles in writes too. The controller takes 2.44 pJ a read and 2.34 pJ a write against 2.15 and 1.98 pJ, and the power row went from 0.752 to 0.789 mW (macro, tt, extracted column). The rd-gated rsel_off driver of setup attempt 4 took back 0.09 pJ of the write and added 0.06 pJ to the read: 0.787 mW at tt (same runs, extracted column).
 
 Split model with a constant cell current
    Equation (5) with the cell current at full wordline and a window from wordline rise to the closing of the read legs gave 531 mV at tt against 228 mV on the transistors (``model``, +133 %). The far-end wordline peaks at 1.59 V and spends much of its window on its edges. The model now steps equation (5) in time on the wordline, pre_b, rsel_b and sae waveforms of a timing block run at the same corner, with the cell current balanced between access device and driver, channel-length modulation from the drain sweep, charge sharing through the PMOS read leg by the square law on the fit's linear-region slope, the couplings of the extracted column and the neighbour's pull. That gave +9.0, +6.4 and then, with the half-selected bitlines free to load the wordline in the timing block, +3.4 % at tt. The worst corner is fs at 10.9 %: there the sense amplifier's tail conducts before sae reaches half the supply, and the input pair pulls the higher read line down, which a model of the sense amplifier as its input capacitance does not see.

@@ -132,8 +132,8 @@ The first cut was then reviewed by reading its netlists and benches and by runni
    * - V13
      - The read-leg gates missed setup by 0.65 ns at the slow Liberty corner of the controller's flow.
      - rsel_b is driven by a nand2_8 from one inverter on rsel_off and an and2 of clk, column and rd, and abc may not use cells with inverted inputs.
-     - The logic_setup_slack row: -0.0075 ns after three attempts; the fourth, a stronger rsel_off driver in the row decoder gated by rd and the constraint taking rsel_off at that driver's input, gave +0.054 ns (``ctrl_flow``). The read legs now close 0.09 ns earlier at tt and the split there fell from 216 to 202 mV on the schematic column.
+     - The logic_setup_slack row: -0.0075 ns after three attempts; the fourth, a stronger rsel_off driver in the row decoder gated by rd and the constraint taking rsel_off at that driver's input, gave +0.054 ns (``ctrl_flow``). The read legs now close 0.09 ns earlier at tt and the split there fell from 216 to 202 mV (whole circuit, extracted column).
    * - V14
-     - One of five mismatch samples at sf, 1.62 V and 105 C failed to write the far cell of the drawn column in the first run of ``make vmin``. The second run, with other draws on the final controller, did not repeat it.
+     - One of five mismatch samples at sf, 1.62 V and 105 C failed to write the far cell of the drawn column in the first run of ``make vmin``. The second run, with other draws on the next controller, and the third, on the rd-gated rsel_off driver, did not repeat it; in the third, every sample at sf and 105 C writes down to 1.32 V.
      - None yet. The write pulse in writes is timed by two replica cells, and the write row is only required at sf and -40 C.
-     - Open. ``doc/vmin.md`` as committed in 71bac1a lists the failure; no CI row covers sf at 105 C with mismatch on the whole circuit.
+     - Open. ``doc/vmin.md`` as committed in 71bac1a listed the failure; no CI row covers sf at 105 C with mismatch on the whole circuit.

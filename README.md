@@ -28,13 +28,13 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 ## Results
 
-Figures are from the sign-off run that `.ci/run` made on a clean clone of commit 71bac1a (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`). In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
+Figures are from the sign-off run that `.ci/run` made on a clean clone of commit bf32db7 on 2 cores (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`); the run of commit b7bc047 on 8 cores gave the same figures, the model's errors within 0.001 %. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| read access, clock edge to dout | at most 4 ns | 2.86 ns | ss | extracted column in the whole circuit | met |
-| bitline split at sense enable, 15 cells opposite, neighbour column against it | at least 120 mV | 162 mV | ss | extracted column in the whole circuit | met |
-| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.789 mW | tt | extracted column in the whole circuit | missed, pending |
+| read access, clock edge to dout | at most 4 ns | 2.85 ns | ss | extracted column in the whole circuit | met |
+| bitline split at sense enable, 15 cells opposite, neighbour column against it | at least 120 mV | 157 mV | ss | extracted column in the whole circuit | met |
+| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.787 mW | tt | extracted column in the whole circuit | missed, pending |
 | function, whole circuit at 0x7F and at 0x6A and 0x7B, every corner (bit errors) | 0 | 0 | all | extracted column in the whole circuit | met |
 | function, longer pattern at tt (bit errors) | 0 | 0 | tt | extracted column in the whole circuit | met |
 | dout held through writes and idle cycles (errors) | 0 | 0 | all | extracted column in the whole circuit | met |
@@ -43,14 +43,14 @@ Figures are from the sign-off run that `.ci/run` made on a clean clone of commit
 | storage-node rise in a read | at most 350 mV | 120 mV | fs | extracted column | met |
 | read SNM at 1.62 V, mean of 40 seeds | at least 50 mV | 328 mV | fs | schematic cell (DC, which a capacitance-only extraction does not change) | met |
 | read SNM sigma at 1.62 V, 40 seeds | at most 190 mV | 12.7 mV | fs | schematic cell (DC) | met |
-| model against transistors on split | within 15 % | 10.9 % | fs | model against the whole circuit with the extracted column | met |
+| model against transistors on split | within 15 % | 11.4 % | fs | model against the whole circuit with the extracted column | met |
 | controller testbench against the behavioural array (failures) | 0 | 0 | | gate-level netlist in Icarus | met |
 | unknown controller outputs after reset | 0 | 0 | | gate-level netlist in Icarus | met |
-| controller setup slack, slow and fast Liberty with 5 % derate | at least 0 | -0.0075 ns | slow | OpenROAD flow, routed | missed, pending |
+| controller setup slack, slow and fast Liberty with 5 % derate | at least 0 | 0.054 ns | slow | OpenROAD flow, routed | met |
 | controller hold slack | at least 0 | 0.31 ns | fast | OpenROAD flow, routed | met |
 | controller routing violations | 0 | 0 | | OpenROAD flow | met |
-| access, stretch | at most 3 ns | 2.86 ns | ss | extracted column in the whole circuit | met |
-| read-failure probability per access at 1.62 V, stretch | at most 1e-9 | below 1e-333 | ss | model | met |
+| access, stretch | at most 3 ns | 2.85 ns | ss | extracted column in the whole circuit | met |
+| read-failure probability per access at 1.62 V, stretch | at most 1e-9 | below 1e-320 | ss | model | met |
 
 The drawn column (`signoff run signoff/column.toml`, same run) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 211.6 fF of extracted wiring. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
 
@@ -58,25 +58,25 @@ The macro bench at each corner, from the same run (times from the clock's rising
 
 | Corner | Access (ns) | Split (mV) | Far wordline rise / fall (ns) | Read legs closed (ns) | sae (ns) | Half-selected swing (mV) | Read lines after sae, dip / left (mV) |
 |---|---:|---:|---|---:|---:|---:|---|
-| tt | 1.92 | 216 | 0.59 / 0.82 | 1.02 | 1.32 | 786 | 671 / 162 |
-| ss | 2.86 | 162 | 0.85 / 1.18 | 1.49 | 1.92 | 601 | 569 / 145 |
-| sf | 2.35 | 176 | 0.68 / 0.96 | 1.23 | 1.57 | 630 | 551 / 134 |
-| ff | 1.34 | 285 | 0.42 / 0.60 | 0.75 | 0.94 | 1057 | 790 / 198 |
-| fs | 1.70 | 233 | 0.53 / 0.74 | 0.91 | 1.19 | 912 | 783 / 177 |
+| tt | 1.92 | 202 | 0.59 / 0.82 | 0.93 | 1.32 | 786 | 666 / 153 |
+| ss | 2.85 | 157 | 0.85 / 1.18 | 1.36 | 1.92 | 601 | 567 / 142 |
+| sf | 2.35 | 170 | 0.68 / 0.96 | 1.10 | 1.57 | 630 | 549 / 130 |
+| ff | 1.34 | 245 | 0.42 / 0.60 | 0.68 | 0.94 | 1058 | 776 / 177 |
+| fs | 1.70 | 213 | 0.53 / 0.74 | 0.83 | 1.19 | 913 | 776 / 166 |
 
-At tt a read takes 8.23 pJ and a write 7.55 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.789 mW. By supply group, per read and per write: array 1.43 and 2.84 pJ, sense amplifiers and write drivers 1.99 and 0.58 pJ, row decoder 2.36 and 1.79 pJ, controller 2.44 and 2.34 pJ. The drawn cell is 7.43 um wide, so each line across the array (wordline, pre_b, wsel, rsel_b, wen, sae) carries about 91 fF of wire. The controller's read-leg gates, which nearly close its setup slack, cost 0.037 mW of it. The five attempts at the power row and what the next one needs are in `doc/design_notes.rst`.
+At tt a read takes 8.29 pJ and a write 7.46 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.787 mW. By supply group, per read and per write: array 1.44 and 2.84 pJ, sense amplifiers and write drivers 1.99 and 0.58 pJ, row decoder 2.41 and 1.78 pJ, controller 2.45 and 2.25 pJ. The drawn cell is 7.43 um wide, so each line across the array (wordline, pre_b, wsel, rsel_b, wen, sae) carries about 91 fF of wire. The controller's read-leg gates, which close its setup slack, cost 0.037 mW of it; since rsel_off rises in reads only, writes no longer swing them, and the stronger rsel_off driver adds to the decoder's share of a read, 0.002 mW less in all. The five attempts at the power row and what the next one needs are in `doc/design_notes.rst`.
 
-The model bench (same run) predicts the split at every corner from alpha-power fits, extracted loads, the sense amplifier's offset (20 seeds) and its noise (an estimate from `.noise`), all simulated in the same run, and simulates the split itself on the whole circuit:
+The model bench (same run) predicts the split at every corner from alpha-power fits, extracted loads, the sense amplifier's offset (20 seeds) and its noise (an estimate from `.noise`), all simulated in the same run, and simulates the split itself on the whole circuit, in two cycles from stored words: the far cell of column 63 read as 0, then its cell in row 11 read as 1, each with column 62 beside it holding the same bit. The transistor split is the smaller of the two, which was the read of 0 at every corner:
 
 | Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset sigma (mV) | Noise (mV rms) |
 |---|---:|---:|---:|---:|---:|
-| tt | 233 | 225 | 3.2 | 4.4 | 1.17 |
-| ss | 174 | 168 | 3.8 | 4.2 | 1.55 |
-| sf | 181 | 180 | 0.6 | 3.9 | 0.61 |
-| ff | 319 | 302 | 5.5 | 4.5 | 0.88 |
-| fs | 271 | 244 | 10.9 | 4.9 | 1.45 |
+| tt | 220 | 211 | 4.4 | 4.4 | 1.17 |
+| ss | 171 | 163 | 4.7 | 4.2 | 1.55 |
+| sf | 177 | 173 | 1.9 | 3.9 | 0.61 |
+| ff | 289 | 267 | 8.3 | 4.5 | 0.88 |
+| fs | 251 | 226 | 11.4 | 4.9 | 1.45 |
 
-`make vmin` (outside CI, `doc/vmin.md`) sweeps the supply of the whole circuit with five mismatch samples at ss and sf, -40 and 105 C. On commit 71bac1a every sample passes down to 1.52 V, and the worst lowest passing supply is 1.52 V at sf. An earlier run, on the controller before its read-leg gates changed, had one sample at sf and 105 C that failed to write the far cell of the drawn column already at 1.62 V; the design review lists it as open.
+`make vmin` (outside CI, `doc/vmin.md`) sweeps the supply of the whole circuit with five mismatch samples at ss and sf, -40 and 105 C. The sweep in `doc/vmin.md` started on commit b7bc047 and was written out at bf32db7, which changes no circuit. Every sample passes down to 1.52 V, and the worst lowest passing supply is 1.52 V at sf; at ss and 105 C two samples now fail to read at 1.32 V, where all five passed on commit 71bac1a, since the read legs close earlier. Every failure at 1.42 V and above is a read; the first writes fail at 1.32 V, at ss and -40 C. The first run, on the controller before its read-leg gates changed, had one sample at sf and 105 C that failed to write the far cell of the drawn column already at 1.62 V; the two runs since did not repeat it, and the design review keeps it open.
 
 ![The drawn critical column: 16 bitcells in two groups between tap rows, then precharge and mux leg, write driver, sense amplifier and output latch](doc/column_layout.png)
 
@@ -101,7 +101,7 @@ The specification names an NMOS 8:1 column mux. An NMOS leg cannot pass a small 
 
 Logical row r (addr[6:3]) drives physical wordline bitrev4(r), and bit b of a word is physical column 8b + addr[2:0] (the de-sequenced wordline and interval bitline decoding of the crosstalk reference below). Words whose addresses differ only in the lowest row bit sit on wordlines eight rows apart, and the eight bits of one word sit eight columns apart. Words that differ only in addr[2:0] share a row and sit in adjacent columns: 0x7E and 0x7F are columns 62 and 63 of row 15. The critical cell is physical row 15, column 63 (address 0x7F, bit 7), farthest from both the wordline driver and the sense amplifier, The macro bench reads a 1 from it while 0x7E holds a 1, so that the neighbour's falling line lies beside its high bitline. Column 63 has no neighbour beyond its blb, so the bench also reads a 1 and a 0 from 0x7E between a column 61 holding 1 and a column 63 holding 0, and the split row takes the smallest of the four reads.
 
-The pulse that opens the wordline ends when a replica column, four cells on a replica bitline of sixteen cell loads, has discharged that bitline. Two of the cells act in writes only through the read-enable, so a write gets a longer pulse. A chain of inverters from the replica bitline closes the read legs (rsel_off) and then fires sae, which is a pulse of seven chain stages.
+The pulse that opens the wordline ends when a replica column, four cells on a replica bitline of sixteen cell loads, has discharged that bitline. Two of the cells act in writes only through the read-enable, so a write gets a longer pulse. A chain of inverters from the replica bitline closes the read legs (rsel_off, in reads only) and then fires sae, which is a pulse of seven chain stages.
 
 ## Use
 
@@ -140,7 +140,7 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages (and Icarus Verilog from Debian's packages where it is missing), builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-A whole `.ci/run` on a clean clone of commit 71bac1a, with an empty HOME and no other simulation running, took 39 minutes 47 seconds on 8 cores and used 202 core-minutes, so it misses the aim of 30 minutes. Inside that run the spec check took 22 minutes and the planted faults 14 minutes. The macro bench took at most 9.6 minutes a corner, the model bench at most 5.8 minutes, the controller flow 1.3 minutes and the cocotb testbench 10 seconds; every bench's `minutes` is at least three times its time there. The run was not repeated on two cores for this commit. From its core-minutes it would take well over 100 minutes there. The earlier circuit without the model, logic and flow benches (commit 48a32af) took 47 minutes 23 seconds on two cores. The model bench and its planted fault, each at five corners with a whole-circuit deck, are the first places to cut.
+Times of whole `.ci/run` runs on clean clones with an empty HOME. Commit b7bc047, with no other simulation running, took 35 minutes 49 seconds on 8 cores: the spec check 19.6 minutes and the planted faults 12.9, over the aim of 30 minutes. Commit bf32db7 shortened the model bench's whole-circuit deck from four cycles to two and ran the drawn column's sign-off beside the whole circuit's. On 2 cores (taskset to two cores, with `make vmin` and `make datasheet` running on the other six for its first 45 minutes) it took 108 minutes 13 seconds, within the limit of 120: the spec check 90 minutes, the faults 17. On 8 cores the two sign-offs side by side slowed every whole-circuit run (a macro corner took 14.1 minutes against 7.8) and the spec check took 25.2 minutes, so that run was stopped and the two sign-offs run one after the other again; the two-cycle model deck stays. Every bench's `minutes` is at least three times its longest time inside these runs on 8 cores (macro 7.8 minutes against 60, model 5.6 against 25, controller flow 1.3 against 10, cocotb testbench 0.2 against 3, pattern 8.8 against 30), and macro's also three times its 18.7 minutes in the 2-core run.
 
 ## Documents
 

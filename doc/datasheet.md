@@ -2,7 +2,7 @@
 
 sram128x8 is a single-port 128 x 8 bit SRAM hard macro on the sky130A PDK. It holds 16 rows of 64 of its own 6T cells behind an 8:1 column mux, with a pulsed predecoded row decoder, PMOS precharge, NMOS write and PMOS read legs, cross-coupled write drivers and StrongARM sense amplifiers. A controller on sky130_fd_sc_hd latches the inputs while clk is low, precharges in the low phase and asserts the wordline and write enable on the rising edge. A replica column times the wordline pulse, and a tapped inverter chain fires sense enable.
 
-Every figure names its source. Rows and corner figures are from the clean-clone CI run of commit 71bac1a (.ci/run with an empty HOME).
+Every figure names its source. Rows and corner figures are from the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores.
 
 ## Pins
 
@@ -30,39 +30,39 @@ Every figure names its source. Rows and corner figures are from the clean-clone 
 
 ## Timing
 
-Times are from the rising edge of clk at the pin, on the whole circuit with the extracted column 63 (macro bench of the clean-clone CI run of commit 71bac1a (.ci/run with an empty HOME)). Access is to the last dout bit to cross half the supply, into 20 fF.
+Times are from the rising edge of clk at the pin, on the whole circuit with the extracted column 63 (macro bench of the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores). Access is to the last dout bit to cross half the supply, into 20 fF.
 
 | Corner | Access (ns) | Far wordline rise (ns) | sae (ns) | Bitline split at sae (mV) |
 |---|---:|---:|---:|---:|
-| tt | 1.92 | 0.59 | 1.32 | 216 |
-| ss | 2.86 | 0.85 | 1.92 | 162 |
-| sf | 2.35 | 0.68 | 1.57 | 176 |
-| ff | 1.34 | 0.42 | 0.94 | 285 |
-| fs | 1.70 | 0.53 | 1.19 | 233 |
+| tt | 1.92 | 0.59 | 1.32 | 202 |
+| ss | 2.85 | 0.85 | 1.92 | 157 |
+| sf | 2.35 | 0.68 | 1.57 | 170 |
+| ff | 1.34 | 0.42 | 0.94 | 245 |
+| fs | 1.70 | 0.53 | 1.19 | 213 |
 
 Setup and hold were checked, not searched. Two runs of the whole circuit at each corner move every input (en, we, a, d) 1 ns before each rising edge, or 0.5 ns after it, through two writes and two reads of 0x7F and 0x7E (`make datasheet`, extracted column, no mismatch).
 
 | Corner | Setup of 1 ns: errors | Hold of 0.5 ns: errors | Access in these runs (ns) |
 |---|---:|---:|---:|
-| tt | 0 | 0 | 1.91 |
-| ss | 0 | 0 | 2.85 |
+| tt | 0 | 0 | 1.92 |
+| ss | 0 | 0 | 2.84 |
 | sf | 0 | 0 | 2.34 |
 | ff | 0 | 0 | 1.34 |
 | fs | 0 | 0 | 1.70 |
 
 ## Power
 
-Alternating reads and writes at 100 MHz draw 0.789 mW at tt (read 8.23 pJ, write 7.55 pJ a cycle), from the macro bench of the clean-clone CI run of commit 71bac1a (.ci/run with an empty HOME) on the whole circuit with the extracted column. The specification asks for at most 0.6 mW, so this row is missed; the design notes give the cause and the five attempts.
+Alternating reads and writes at 100 MHz draw 0.787 mW at tt (read 8.29 pJ, write 7.46 pJ a cycle), from the macro bench of the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores on the whole circuit with the extracted column. The specification asks for at most 0.6 mW, so this row is missed; the design notes give the cause and the five attempts.
 
 ## Figures against the specification
 
-Each row's worst figure over its corners, from `spec/table.md` of the clean-clone CI run of commit 71bac1a (.ci/run with an empty HOME). `signoff` runs this configuration as kind models and labels its netlists schematic, but column 63 is its extraction wherever the source below says so.
+Each row's worst figure over its corners, from `spec/table.md` of the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores. `signoff` runs this configuration as kind models and labels its netlists schematic, but column 63 is its extraction wherever the source below says so.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---:|---|---|---|---|
-| read_access | at most 4 | 2.8569 | ns | ss | whole circuit, extracted column | met |
-| bitline_split | at least 120 | 161.51 | mV | ss | whole circuit, extracted column | met |
-| average_power | at most 0.6 | 0.78891 | mW | tt | whole circuit, extracted column | missed |
+| read_access | at most 4 | 2.8522 | ns | ss | whole circuit, extracted column | met |
+| bitline_split | at least 120 | 156.85 | mV | ss | whole circuit, extracted column | met |
+| average_power | at most 0.6 | 0.78733 | mW | tt | whole circuit, extracted column | missed |
 | function_corners | at most 0 | 0 |  | tt | whole circuit, extracted column | met |
 | function_typical | at most 0 | 0 |  | tt | whole circuit, extracted column | met |
 | sa_offset_sigma | at most 10 | 7.6734 | mV | fs, sigma of 40 samples | extracted column | met |
@@ -70,13 +70,13 @@ Each row's worst figure over its corners, from `spec/table.md` of the clean-clon
 | read_disturb | at most 350 | 120.06 | mV | fs | extracted column | met |
 | snm_mean | at least 50 | 327.95 | mV | fs vdd=1.62, mean of 40 samples | schematic cell | met |
 | snm_sigma | at most 190 | 12.676 | mV | fs vdd=1.62, sigma of 40 samples | schematic cell | met |
-| model_split_agreement | at most 15 | 10.925 | % | fs | model, against the whole circuit with the extracted column | met |
+| model_split_agreement | at most 15 | 11.372 | % | fs | model, against the whole circuit with the extracted column | met |
 | logic_bench | at most 0 | 0 |  | tt | gate-level netlist in Icarus | met |
 | logic_reset | at most 0 | 0 |  | tt | gate-level netlist in Icarus | met |
-| logic_setup_slack | at least 0 | -0.0075 | ns | tt | OpenROAD flow, slow and fast Liberty | missed |
-| logic_hold_slack | at least 0 | 0.3145 | ns | tt | OpenROAD flow, slow and fast Liberty | met |
+| logic_setup_slack | at least 0 | 0.0539 | ns | tt | OpenROAD flow, slow and fast Liberty | met |
+| logic_hold_slack | at least 0 | 0.313 | ns | tt | OpenROAD flow, slow and fast Liberty | met |
 | logic_routing | at most 0 | 0 |  | tt | OpenROAD flow, slow and fast Liberty | met |
-| access_stretch | at most 3 | 2.8569 | ns | ss | whole circuit, extracted column | met (stretch) |
+| access_stretch | at most 3 | 2.8522 | ns | ss | whole circuit, extracted column | met (stretch) |
 | read_fail_probability | at most 1e-09 | 0 |  | tt vdd=1.62 | model, against the whole circuit with the extracted column | met (stretch) |
 | decoder_read_pulses | at least 1, at most 1 | 1 |  | tt | schematic | met |
 | decoder_write_pulses | at least 1, at most 1 | 1 |  | tt | schematic | met |
@@ -94,11 +94,11 @@ The failure probability is far below what a double can hold, so the bench prints
 
 | Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset sigma (mV) | Noise (mV rms) | log10 of read failures per access at 1.62 V |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | 233 | 225 | 3.2 | 4.4 | 1.17 | -488 |
-| ss | 174 | 168 | 3.8 | 4.2 | 1.55 | -334 |
-| sf | 181 | 180 | 0.6 | 3.9 | 0.61 | -451 |
-| ff | 319 | 302 | 5.5 | 4.5 | 0.88 | -763 |
-| fs | 271 | 244 | 10.9 | 4.9 | 1.45 | -458 |
+| tt | 220 | 211 | 4.4 | 4.4 | 1.17 | -449 |
+| ss | 171 | 163 | 4.7 | 4.2 | 1.55 | -320 |
+| sf | 177 | 173 | 1.9 | 3.9 | 0.61 | -429 |
+| ff | 289 | 267 | 8.3 | 4.5 | 0.88 | -659 |
+| fs | 251 | 226 | 11.4 | 4.9 | 1.45 | -412 |
 
 ## Minimum supply
 
@@ -123,7 +123,7 @@ Read butterfly of the schematic cell at tt and fs, 1.62 V, without mismatch (`ma
 
 ![offset](datasheet_offset.png)
 
-Offset of the sense amplifier on the extracted column, 40 seeds at each corner (offset bench of the clean-clone CI run of commit 71bac1a (.ci/run with an empty HOME)).
+Offset of the sense amplifier on the extracted column, 40 seeds at each corner (offset bench of the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores).
 
 ![minimum supply](datasheet_vmin.png)
 
@@ -147,4 +147,4 @@ The macro has no feedback amplifier and no self-biased block. The sense amplifie
 
 ## Run
 
-Written by `make datasheet` (scripts/datasheet.py) on 2026-12-24 from the clean-clone CI run of commit 71bac1a (.ci/run with an empty HOME). The drawn column's own sign-off (/tmp/clean/build/signoff/column) ended PASS, and the macro's (/tmp/clean/build/signoff/sram128x8) ended OPEN.
+Written by `make datasheet` (scripts/datasheet.py) on 2026-12-24 from the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores. The drawn column's own sign-off (/tmp/clean/build/signoff/column) ended PASS, and the macro's (/tmp/clean/build/signoff/sram128x8) ended OPEN.

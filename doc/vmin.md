@@ -7,9 +7,9 @@ A run fails when any of the bench's checks fails. Its kinds are: write (a target
 | Corner | Temperature (C) | Samples | Lowest passing supply of each sample (V) | Worst (V) |
 |---|---:|---:|---|---:|
 | ss | -40 | 5 | 1.42, 1.42, 1.42, 1.42, 1.42 | 1.42 |
-| ss | 105 | 5 | 1.32, 1.32, 1.32, 1.32, 1.32 | 1.32 |
-| sf | -40 | 5 | 1.52, 1.52, 1.52, 1.42, 1.52 | 1.52 |
-| sf | 105 | 5 | 1.52, 1.42, 1.52, 1.42, 1.42 | 1.52 |
+| ss | 105 | 5 | 1.42, 1.42, 1.32, 1.32, 1.32 | 1.42 |
+| sf | -40 | 5 | 1.52, 1.52, 1.42, 1.42, 1.52 | 1.52 |
+| sf | 105 | 5 | 1.52, 1.52, 1.42, 1.42, 1.42 | 1.52 |
 
 ## Failures
 
@@ -17,7 +17,6 @@ A run fails when any of the bench's checks fails. Its kinds are: write (a target
 |---|---:|---:|---:|---|---|
 | sf | -40 | 1.42 | 1 | read | read 0x25 |
 | sf | -40 | 1.42 | 2 | read | read 0x25 |
-| sf | -40 | 1.42 | 3 | read | read 0x25 |
 | sf | -40 | 1.42 | 5 | read | read 0x25 |
 | sf | -40 | 1.32 | 1 | read | read 0x25 |
 | sf | -40 | 1.32 | 2 | read | read 0x25 |
@@ -25,23 +24,25 @@ A run fails when any of the bench's checks fails. Its kinds are: write (a target
 | sf | -40 | 1.32 | 4 | read | read 0x25 |
 | sf | -40 | 1.32 | 5 | read | read 0x25 |
 | sf | 105 | 1.42 | 1 | read | read 0x25 |
-| sf | 105 | 1.42 | 3 | read | read 0x25 |
-| sf | 105 | 1.32 | 1 | write, read | bits 7 not written; read 0x25 |
+| sf | 105 | 1.42 | 2 | read | read 0x25 |
+| sf | 105 | 1.32 | 1 | read | read 0x25 |
 | sf | 105 | 1.32 | 2 | read | read 0x25 |
 | sf | 105 | 1.32 | 3 | read | read 0x25 |
-| sf | 105 | 1.32 | 4 | write, read | bits 7 not written; read 0x25 |
+| sf | 105 | 1.32 | 4 | read | read 0x25 |
 | sf | 105 | 1.32 | 5 | read | read 0x25 |
-| ss | -40 | 1.32 | 1 | write, read | bits 0 2 3 5 6 7 not written; read 0x48 |
+| ss | -40 | 1.32 | 1 | write, read | bits 0 2 3 6 7 not written; read 0x68 |
 | ss | -40 | 1.32 | 2 | write, read | bits 0 1 2 3 4 5 6 7 not written; read 0x5a |
 | ss | -40 | 1.32 | 3 | write, read | bits 0 1 2 3 4 5 6 7 not written; read 0x5a |
-| ss | -40 | 1.32 | 4 | write, read | bits 0 1 2 3 5 6 7 not written; read 0x4a |
-| ss | -40 | 1.32 | 5 | write, read | bits 0 1 2 3 5 6 7 not written; read 0x4a |
+| ss | -40 | 1.32 | 4 | write, read | bits 0 1 2 3 4 5 6 7 not written; read 0x5a |
+| ss | -40 | 1.32 | 5 | write, read | bits 0 1 2 3 4 5 7 not written; read 0x1a |
+| ss | 105 | 1.32 | 1 | read | read 0x25 |
+| ss | 105 | 1.32 | 2 | read | read 0x25 |
 | ss | 105 | 1.22 | 1 | read | read 0x25 |
 | ss | 105 | 1.22 | 2 | read | read 0x25 |
-| ss | 105 | 1.22 | 3 | write, read | bits 7 not written; read 0x25 |
-| ss | 105 | 1.22 | 4 | write, read | bits 7 not written; read 0x25 |
+| ss | 105 | 1.22 | 3 | read | read 0x25 |
+| ss | 105 | 1.22 | 4 | read | read 0x25 |
 | ss | 105 | 1.22 | 5 | read | read 0x25 |
 
 ## Run
 
-Run on 2026-12-24 at commit 71bac1a with `make vmin`, 85 whole-circuit runs (26 failed) in 44 minutes, four ngspice runs at a time. Every figure is from the whole circuit with the extracted column. Each run's deck and log are under `build/vmin/`, and `doc/vmin.csv` holds every run's result.
+Run on 2026-12-24 at commit bf32db7 with `make vmin`, 85 whole-circuit runs (27 failed) in 52 minutes, four ngspice runs at a time. Every figure is from the whole circuit with the extracted column. Each run's deck and log are under `build/vmin/`, and `doc/vmin.csv` holds every run's result.
