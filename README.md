@@ -140,7 +140,7 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages (and Icarus Verilog from Debian's packages where it is missing), builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-Times of whole `.ci/run` runs on clean clones with an empty HOME. Commit b7bc047, with no other simulation running, took 35 minutes 49 seconds on 8 cores: the spec check 19.6 minutes and the planted faults 12.9, over the aim of 30 minutes. Commit bf32db7 shortened the model bench's whole-circuit deck from four cycles to two and ran the drawn column's sign-off beside the whole circuit's. On 2 cores (taskset to two cores, with `make vmin` and `make datasheet` running on the other six for its first 45 minutes) it took 108 minutes 13 seconds, within the limit of 120: the spec check 90 minutes, the faults 17. On 8 cores the two sign-offs side by side slowed every whole-circuit run (a macro corner took 14.1 minutes against 7.8) and the spec check took 25.2 minutes, so that run was stopped and the two sign-offs run one after the other again; the two-cycle model deck stays. Every bench's `minutes` is at least three times its longest time inside these runs on 8 cores (macro 7.8 minutes against 60, model 5.6 against 25, controller flow 1.3 against 10, cocotb testbench 0.2 against 3, pattern 8.8 against 30), and macro's also three times its 18.7 minutes in the 2-core run.
+Times of whole `.ci/run` runs on clean clones with an empty HOME. Commit b7bc047, with no other simulation running, took 35 minutes 49 seconds on 8 cores: the spec check 19.6 minutes and the planted faults 12.9, over the aim of 30 minutes. Commit bf32db7 shortened the model bench's whole-circuit deck from four cycles to two and ran the drawn column's sign-off beside the whole circuit's. On 2 cores (taskset to two cores, with `make vmin` and `make datasheet` running on the other six for its first 45 minutes) it took 108 minutes 13 seconds, within the limit of 120: the spec check 90 minutes, the faults 17. On 8 cores the two sign-offs side by side slowed every whole-circuit run (a macro corner took 14.1 minutes against 7.8) and the spec check took 25.2 minutes, so that run was stopped and the two sign-offs run one after the other again; the two-cycle model deck stays. Commit eaff636, so built, took 37 minutes 17 seconds on 8 cores (the spec check 22.4 minutes, the faults 10.5), with one waveform run of `make datasheet` on one core for its first 8 minutes: still over the aim of 30 minutes, and not run on 2 cores. Every bench's `minutes` is at least three times its longest time inside these runs on 8 cores (macro 7.8 minutes against 60, model 5.6 against 25, controller flow 1.3 against 10, cocotb testbench 0.2 against 3, pattern 8.8 against 30), and macro's also three times its 18.7 minutes in the 2-core run.
 
 ## Documents
 

@@ -2,7 +2,7 @@
 
 sram128x8 is a single-port 128 x 8 bit SRAM hard macro on the sky130A PDK. It holds 16 rows of 64 of its own 6T cells behind an 8:1 column mux, with a pulsed predecoded row decoder, PMOS precharge, NMOS write and PMOS read legs, cross-coupled write drivers and StrongARM sense amplifiers. A controller on sky130_fd_sc_hd latches the inputs while clk is low, precharges in the low phase and asserts the wordline and write enable on the rising edge. A replica column times the wordline pulse, and a tapped inverter chain fires sense enable.
 
-Every figure names its source. Rows and corner figures are from the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores.
+Every figure names its source. Rows and corner figures are from the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores.
 
 ## Pins
 
@@ -30,7 +30,7 @@ Every figure names its source. Rows and corner figures are from the sign-off run
 
 ## Timing
 
-Times are from the rising edge of clk at the pin, on the whole circuit with the extracted column 63 (macro bench of the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores). Access is to the last dout bit to cross half the supply, into 20 fF.
+Times are from the rising edge of clk at the pin, on the whole circuit with the extracted column 63 (macro bench of the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores). Access is to the last dout bit to cross half the supply, into 20 fF.
 
 | Corner | Access (ns) | Far wordline rise (ns) | sae (ns) | Bitline split at sae (mV) |
 |---|---:|---:|---:|---:|
@@ -52,11 +52,11 @@ Setup and hold were checked, not searched. Two runs of the whole circuit at each
 
 ## Power
 
-Alternating reads and writes at 100 MHz draw 0.787 mW at tt (read 8.29 pJ, write 7.46 pJ a cycle), from the macro bench of the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores on the whole circuit with the extracted column. The specification asks for at most 0.6 mW, so this row is missed; the design notes give the cause and the five attempts.
+Alternating reads and writes at 100 MHz draw 0.787 mW at tt (read 8.29 pJ, write 7.46 pJ a cycle), from the macro bench of the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores on the whole circuit with the extracted column. The specification asks for at most 0.6 mW, so this row is missed; the design notes give the cause and the five attempts.
 
 ## Figures against the specification
 
-Each row's worst figure over its corners, from `spec/table.md` of the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores. `signoff` runs this configuration as kind models and labels its netlists schematic, but column 63 is its extraction wherever the source below says so.
+Each row's worst figure over its corners, from `spec/table.md` of the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores. `signoff` runs this configuration as kind models and labels its netlists schematic, but column 63 is its extraction wherever the source below says so.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---:|---|---|---|---|
@@ -70,7 +70,7 @@ Each row's worst figure over its corners, from `spec/table.md` of the sign-off r
 | read_disturb | at most 350 | 120.06 | mV | fs | extracted column | met |
 | snm_mean | at least 50 | 327.95 | mV | fs vdd=1.62, mean of 40 samples | schematic cell | met |
 | snm_sigma | at most 190 | 12.676 | mV | fs vdd=1.62, sigma of 40 samples | schematic cell | met |
-| model_split_agreement | at most 15 | 11.372 | % | fs | model, against the whole circuit with the extracted column | met |
+| model_split_agreement | at most 15 | 11.375 | % | fs | model, against the whole circuit with the extracted column | met |
 | logic_bench | at most 0 | 0 |  | tt | gate-level netlist in Icarus | met |
 | logic_reset | at most 0 | 0 |  | tt | gate-level netlist in Icarus | met |
 | logic_setup_slack | at least 0 | 0.0539 | ns | tt | OpenROAD flow, slow and fast Liberty | met |
@@ -109,7 +109,7 @@ From `make vmin` (doc/vmin.md names its run): each fixed-seed mismatch sample of
 | sf | -40 | 1.52 | 1.42 |
 | sf | 105 | 1.52 | 1.42 |
 | ss | -40 | 1.42 | 1.42 |
-| ss | 105 | 1.32 | 1.32 |
+| ss | 105 | 1.42 | 1.32 |
 
 ## Plots
 
@@ -123,7 +123,7 @@ Read butterfly of the schematic cell at tt and fs, 1.62 V, without mismatch (`ma
 
 ![offset](datasheet_offset.png)
 
-Offset of the sense amplifier on the extracted column, 40 seeds at each corner (offset bench of the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores).
+Offset of the sense amplifier on the extracted column, 40 seeds at each corner (offset bench of the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores).
 
 ![minimum supply](datasheet_vmin.png)
 
@@ -147,4 +147,4 @@ The macro has no feedback amplifier and no self-biased block. The sense amplifie
 
 ## Run
 
-Written by `make datasheet` (scripts/datasheet.py) on 2026-12-24 from the sign-off run of .ci/run on a clean clone of commit b7bc047 with an empty HOME, 8 cores. The drawn column's own sign-off (/tmp/clean/build/signoff/column) ended PASS, and the macro's (/tmp/clean/build/signoff/sram128x8) ended OPEN.
+Written by `make datasheet` (scripts/datasheet.py) on 2026-12-25 from the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores. The drawn column's own sign-off (/tmp/clean2/build/signoff/column) ended PASS, and the macro's (/tmp/clean2/build/signoff/sram128x8) ended OPEN.
