@@ -417,7 +417,7 @@ def transistor_deck(ctx):
     make_bench.word_initial(cells, NEIGHBOUR_ADDRESS, 0x00)
     make_bench.word_initial(cells, ONE_ADDRESS, 0xFF)
     make_bench.word_initial(cells, ONE_NEIGHBOUR_ADDRESS, 0xFF)
-    text = make_bench.deck("model bench: the far cell of column 63 read as 0 and as 1", CYCLES, make_bench.MACRO_ROWS,
+    text = make_bench.deck("model bench: column 63 read as 0 in its far cell and as 1 in row 11", CYCLES, make_bench.MACRO_ROWS,
                            cells, dout_initial=0xFF)
     whole = (ROOT / "spice" / "sram128x8.spice").read_text().replace("$ROOT", str(ROOT))
     (ctx["folder"] / "sram128x8.spice").write_text(whole)
