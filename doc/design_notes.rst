@@ -113,3 +113,6 @@ Access time of the model
 
 Write failure at sf and 105 C with mismatch
    The first run of ``make vmin`` (``doc/vmin.md`` as committed in 71bac1a, on the controller before its read-leg gates changed) found one of five mismatch samples at sf, 1.62 V and 105 C that did not write bit 7 of 0x7F, the far cell of the drawn column, at 1.62, 1.52 and 1.42 V. The locked write row is at sf and -40 C, where all 100 seeds of the write bench flip, and the crossings of ``doc/crossings.md`` have no mismatch. A rerun of the failing deck outside ``signoff`` drew other mismatch and wrote correctly, so the failing draw was not examined further. The second run, on the final controller, passed all five samples there down to 1.52 V, but its draws differ because the device list changed, so this is no fix. It is listed in the design review as open.
+
+Two sign-offs side by side
+   Running the drawn column's sign-off beside the whole circuit's, to fill idle cores, slowed every whole-circuit run: a macro corner took 14.1 minutes against 7.8, and the spec check 25.2 minutes against 19.6 (clean-clone ``.ci/run`` of commit bf32db7 on 8 cores, stopped after its spec check, against that of b7bc047). Eight cores were already busy, so the column's 200 offset runs only shared them. ``make signoff`` runs the two one after the other again (commit eaff636).
