@@ -5,14 +5,16 @@ row decoder timing into a loaded wordline
 vdd vdd 0 {vdd}
 
 * inputs
-* Row 15 is read in the first cycle and row 0 written in the second. The address
-* and rd change in the low phase, as the controller's transparent latches let them.
-vra0 ra0_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0)
-vra1 ra1_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0)
-vra2 ra2_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0)
-vra3 ra3_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0)
-vrd rd_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0)
-vclk clk_s 0 pwl(0 0 2n 0 2.08n {vdd} 7n {vdd} 7.08n 0 12n 0 12.08n {vdd} 17n {vdd} 17.08n 0)
+* Row 15 is read in the first cycle, row 0 written in the second and row 15 read
+* again in the third. The address and rd change in the low phase, as the controller's
+* transparent latches let them; rd rises just after the write's falling edge, while the
+* tap chain still stands from the write's replica discharge.
+vra0 ra0_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0 17.1n 0 17.18n {vdd})
+vra1 ra1_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0 17.1n 0 17.18n {vdd})
+vra2 ra2_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0 17.1n 0 17.18n {vdd})
+vra3 ra3_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0 17.1n 0 17.18n {vdd})
+vrd rd_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0 17.1n 0 17.18n {vdd})
+vclk clk_s 0 pwl(0 0 2n 0 2.08n {vdd} 7n {vdd} 7.08n 0 12n 0 12.08n {vdd} 17n {vdd} 17.08n 0 22n 0 22.08n {vdd} 27n {vdd} 27.08n 0)
 rra0 ra0_s ra0 1k
 rra1 ra1_s ra1 1k
 rra2 ra2_s ra2 1k
@@ -139,7 +141,7 @@ xrsel_load rsel_off rsel_on vdd 0 row_decoder_inv wn=5.2 wp=8.0
 
 .save v(vdd) v(wl_en) v(sae) v(rsel_off) v(xdecoder.rsel_off_b) v(wl15_far) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6)
 + v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-.tran 5p 18n
+.tran 5p 28n
 
 .control
 run
@@ -164,6 +166,14 @@ echo wl_pulse_ns = $&wl_pulse_ns
 echo sae_rise_ns = $&sae_rise_ns
 echo sae_to_wl_fall_ns = $&sae_to_wl_fall_ns
 
+* sae holds until wl_en falls; rsel_off follows sae, so the legs are open while it fires
+meas tran t_en_fall when v(wl_en)=$&half fall=1
+meas tran t_sae_fall when v(sae)=$&half fall=1
+let sae_fall_ns = (t_sae_fall - t_en_fall) * 1e9
+let rsel_off_after_sae_ns = (t_ro - t_sae) * 1e9
+echo sae_fall_ns = $&sae_fall_ns
+echo rsel_off_after_sae_ns = $&rsel_off_after_sae_ns
+
 * times that the controller's timing constraints take, after wl_en: the
 * wordline's near end, and rsel_off at its driver's input and at its output
 let wl_near_rise_ns = (t_wl_near - t_en) * 1e9
@@ -175,29 +185,43 @@ echo rsel_off_rise_ns = $&rsel_off_rise_ns
 
 * pulse counts
 * Rising crossings of vdd/2 in each cycle, summed over all 16 wordlines at the
-* driver end. Each cycle must show exactly one, and sae only in the read.
+* driver end. A cycle runs from its rising edge to the next, so the write's window
+* holds the low phase in which the next read is set up.
 let n = length(time)
-let in_read = time[1,n-1] lt 10e-9
-let in_write = time[1,n-1] ge 10e-9
+let in_read = time[1,n-1] lt 12e-9
+let in_write = (time[1,n-1] ge 12e-9) * (time[1,n-1] lt 22e-9)
+let in_second = time[1,n-1] ge 22e-9
 let wl_read = 0
 let wl_write = 0
+let wl_second = 0
 foreach line wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
   let high = v($line) gt half
   let up = (high[1,n-1] - high[0,n-2]) gt 0
   let wl_read = wl_read + mean(up * in_read) * (n - 1)
   let wl_write = wl_write + mean(up * in_write) * (n - 1)
+  let wl_second = wl_second + mean(up * in_second) * (n - 1)
 end
 let high = v(sae) gt half
 let up = (high[1,n-1] - high[0,n-2]) gt 0
 let sae_pulses = mean(up * in_read) * (n - 1)
 let sae_write_pulses = mean(up * in_write) * (n - 1)
+let sae_second_pulses = mean(up * in_second) * (n - 1)
 let high = v(rsel_off) gt half
 let up = (high[1,n-1] - high[0,n-2]) gt 0
 let rsel_off_pulses = mean(up * in_read) * (n - 1)
 let rsel_off_write_pulses = mean(up * in_write) * (n - 1)
+let rsel_off_second_pulses = mean(up * in_second) * (n - 1)
+
+* the read counts are the worse of the two reads
 let wl_pulses = wl_read
-if wl_write > wl_read
-  let wl_pulses = wl_write
+if abs(wl_second - 1) > abs(wl_pulses - 1)
+  let wl_pulses = wl_second
+end
+if abs(sae_second_pulses - 1) > abs(sae_pulses - 1)
+  let sae_pulses = sae_second_pulses
+end
+if abs(rsel_off_second_pulses - 1) > abs(rsel_off_pulses - 1)
+  let rsel_off_pulses = rsel_off_second_pulses
 end
 echo wl_pulses = $&wl_pulses
 echo wl_write_pulses = $&wl_write

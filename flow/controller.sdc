@@ -7,14 +7,14 @@ create_clock -name clk -period 10 [get_ports clk]
 # margin of 0.1 ns. rsel_off's time is taken at its driver's input, because the driving
 # cell below adds that driver's delay.
 set wl_en_budget 0.7
-set wordline_near [expr {$wl_en_budget + 0.46}]
+set wordline_near [expr {$wl_en_budget + 0.47}]
 set wordline_far [expr {$wl_en_budget + 0.52}]
-set rsel_off_rise [expr {$wl_en_budget + 0.57}]
-set sae_rise [expr {$wl_en_budget + 1.57}]
+set rsel_off_drive [expr {$wl_en_budget + 1.76}]
+set sae_rise [expr {$wl_en_budget + 1.54}]
 set margin 0.1
 
 # The sense-enable chain is a virtual clock whose rising edge is rsel_off's.
-create_clock -name sense -period 10 -waveform [list $rsel_off_rise [expr {$rsel_off_rise + 5}]]
+create_clock -name sense -period 10 -waveform [list $rsel_off_drive [expr {$rsel_off_drive + 5}]]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [get_clocks clk]
@@ -60,7 +60,7 @@ set_input_delay -clock sense -clock_fall -fall 0 -add_delay $chain
 # The latched outputs settle by the rising edge, ahead of wl_en and wen, which take them up.
 # The clocked outputs must also follow the rising edge by a deadline, written as an output
 # delay on the falling edge of 5 ns less the deadline. pre_b rises before the near end of
-# the wordline, wen before its far end, and rsel_b opens before rsel_off and closes before sae.
+# the wordline, wen before its far end, and rsel_b opens before sae.
 set_output_delay -clock clk -max 0 [all_outputs]
 proc deadline {time ports} {
     set_output_delay -clock clk -clock_fall -max [expr {5 - $time}] -add_delay [get_ports $ports]
@@ -69,4 +69,10 @@ deadline $wl_en_budget wl_en
 deadline [expr {$wordline_near - $margin}] pre_b
 deadline [expr {$wordline_far - $margin}] wen
 deadline [expr {$sae_rise - $margin}] {rsel_b[*]}
-set_output_delay -clock sense -max 0 -add_delay [get_ports {rsel_b[*]}]
+
+# rsel_off comes after sae by the decoder's own chain, so the legs' close has no deadline
+# against sae. It must only close them before the falling edge, which ends the read anyway,
+# written as an output delay on the next sense edge.
+set_false_path -from [get_clocks sense] -to [get_clocks clk]
+set_false_path -from [get_clocks clk] -to [get_clocks sense]
+set_output_delay -clock sense -rise -max [expr {$rsel_off_drive + 5 + $margin}] -add_delay [get_ports {rsel_b[*]}]

@@ -76,10 +76,9 @@ module controller (
     assign wsel_core   = column & {8{we_latched & en_latched}};
 
     // read select
-    // rsel_off from the sense-enable chain closes the read leg before sae, so the
-    // sense amplifier's kickback never reaches the bitlines. it has 0.9 ns for that at
-    // the slow corner, so it passes only one inverter and the faster input of the
-    // line driver, with no buffer behind it.
+    // rsel_off from the sense-enable chain closes the read leg once sae has fired, so
+    // the sense amplifier's kickback is shared with the bitline and then kept off it.
+    // it passes only one inverter and the faster input of the line driver.
     window_inverter read_window_inverter (.A(rsel_off), .Y(read_window));
 
     for (genvar i = 0; i < 8; i++) begin : read_selects

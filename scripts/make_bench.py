@@ -140,6 +140,11 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
     lines.append(f"brl_cm rl_cm 0 v=v(xsram.sae)>{{vdd}}/2 ? (v(xsram.rbl{top})+v(xsram.rblb{top}))/2 : {{vdd}}")
     lines.append(f"brl_mean rl_mean 0 v=(v(xsram.rbl{top})+v(xsram.rblb{top}))/2")
     lines.append(f"bbl_high bl_high 0 v=v(xsram.sae)>{{vdd}}/2 ? max(v(xsram.bl{CRITICAL_COLUMN}),v(xsram.blb{CRITICAL_COLUMN})) : {{vdd}}")
+    # a StrongARM has decided once either latch output has fallen through half the supply
+    for bit in range(BITS):
+        lines.append(f"bdecide{bit} decide{bit} 0 v=min(v({sense_node(bit, 'ol', view)}),v({sense_node(bit, 'or', view)}))")
+    far_cell = (15, CRITICAL_COLUMN)
+    lines.append(f"bflip flip 0 v=v({cell_node(*far_cell, 'q', view)})-v({cell_node(*far_cell, 'qb', view)})")
 
     observed = [c for c in range(COLUMNS) if c // 8 in (0, BITS - 1)]
     lines += ["", ".option klu", f".tran 20p {seconds(stop)}"]
@@ -148,11 +153,13 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
     saved += [f"xsram.rbl{b}" for b in range(BITS)] + [f"xsram.rblb{b}" for b in range(BITS)]
     saved += [f"xsram.bl{c}" for c in observed] + [f"xsram.blb{c}" for c in observed]
     saved += [cell_node(row, column, "q", view) for row, column in sorted(memory)]
+    saved += [f"decide{bit}" for bit in range(BITS)] + ["flip"]
     lines.append(".save " + " ".join(f"v({node})" for node in saved)
                  + " " + " ".join(f"i(vdd_{group})" for group in GROUPS))
 
     lines += ["", "* checks"]
     errors, holds, accesses, splits, swings, words, drops, kicks, ends = [], [], [], [], [], [], [], [], []
+    decisions, sense_margins, write_margins = [], [], []
     energies = {"read": [], "write": []}
     first_critical = None
     for cycle, (op, address, data) in enumerate(cycles):
@@ -175,8 +182,12 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
             energies[op].append(tag)
         if op == "write":
             for (row, column), bit in zip(cells_of(address), range(BITS)):
-                if (row, column) in memory:
-                    memory[(row, column)] = (data >> bit) & 1
+                if (row, column) not in memory:
+                    continue
+                value = (data >> bit) & 1
+                if (row, column) == far_cell and memory[far_cell] != value:
+                    write_margins.append(flip_margin(lines, tag, delay, far[15], value))
+                memory[(row, column)] = value
         if op == "read":
             checked = held(address, selected_rows)
             expected = [memory.get(cell, 0) for cell in cells_of(address)]
@@ -189,6 +200,15 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
                                  f"targ v(q{bit}) val='vdd/2' td={delay} {direction}=1")
                     accesses.append(f"access_{tag}_{bit}")
                 dout[bit] = expected[bit]
+            lines.append(f".meas tran sae_high_{tag} trig v(xsram.sae) val='vdd/2' td={delay} rise=1 "
+                         f"targ v(xsram.sae) val='vdd/2' td={delay} fall=1")
+            for bit in range(BITS):
+                if checked[bit]:
+                    lines.append(f".meas tran decide_{tag}_{bit} trig v(xsram.sae) val='vdd/2' td={delay} rise=1 "
+                                 f"targ v(decide{bit}) val='vdd/2' td={delay} fall=1")
+                    lines.append(f".meas tran sense_margin_{tag}_{bit} param='sae_high_{tag}-decide_{tag}_{bit}'")
+                    decisions.append(f"decide_{tag}_{bit}")
+                    sense_margins.append(f"sense_margin_{tag}_{bit}")
             terms = [f"(dout_{tag}_{bit} > vdd/2 ? {2**bit} : 0)" for bit in range(BITS) if checked[bit]]
             words.append((tag, " + ".join(terms)))
             if critical(address) or inner(address):
@@ -245,6 +265,11 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
         lines.append(f".meas tran rl_cm_dip_mv param='1e3*(vdd-{fold('min', drops)})'")
         lines.append(f".meas tran rl_cm_drop_mv param='1e3*(vdd-{fold('min', ends)})'")
         lines.append(f".meas tran bl_kick_mv param='1e3*(vdd-{fold('min', kicks)})'")
+    if decisions:
+        lines.append(f".meas tran sense_decision_ns param='1e9*{fold('max', decisions)}'")
+        lines.append(f".meas tran sense_margin_ns param='1e9*{fold('min', sense_margins)}'")
+    if write_margins:
+        lines.append(f".meas tran write_margin_ns param='1e9*{fold('min', write_margins)}'")
     if swings:
         lines.append(f".meas tran half_swing_mv param='1e3*({' + '.join(swings)})/{len(swings)}'")
     if energies["read"] and energies["write"]:
@@ -266,6 +291,17 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
             lines.append(f".meas tran {name}_ns param='1e9*{name}_s'")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def flip_margin(lines, tag, delay, wordline, value):
+    """Measures from the far cell's flip to its wordline's fall in one write; returns the margin's name."""
+    direction = "rise" if value else "fall"
+    lines.append(f".meas tran flip_{tag} trig v(clk) val='vdd/2' td={delay} rise=1 "
+                 f"targ v(flip) val=0 td={delay} {direction}=1")
+    lines.append(f".meas tran wl_fall_{tag} trig v(clk) val='vdd/2' td={delay} rise=1 "
+                 f"targ v({wordline}) val='vdd/2' td={delay} fall=1")
+    lines.append(f".meas tran write_margin_{tag} param='wl_fall_{tag}-flip_{tag}'")
+    return f"write_margin_{tag}"
 
 
 def fold(function, names):

@@ -129,6 +129,12 @@ def generate(selected_rows, fitted, wires):
     for line in ["pre_b", "wen", "sae"] + [f"wsel{i}" for i in range(8)] + [f"rsel_b{i}" for i in range(8)]:
         out.append(f"c{line} {line} vss {femto((COLUMNS - 1) * line_c)}")
     out.append(f"crsel_off rsel_off vss {femto(ROWS * line_c)}")
+
+    # write data from the controller at the array's left edge to the far end of each bit's eight columns;
+    # bit 7 stops at column 63's pitch, which its extraction holds
+    for bit in range(BITS):
+        pitches = CRITICAL_COLUMN if bit == critical_bit else 8 * (bit + 1)
+        out.append(f"cwd{bit} wd{bit} vss {femto(pitches * line_c)}")
     out.append(".ends sram128x8")
     return "\n".join(out) + "\n"
 

@@ -187,34 +187,30 @@ xts14 ts13 ts14 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xts15 ts14 ts15 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xts16 ts15 ts16 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 
-* sae pulse end
-* sae falls seven stages after it rises. Once the output latch holds the data, the
-* sense amplifier resets, and the charge that its input pair took from the read lines
-* flows back instead of being restored by the precharge.
+* read-leg release delay
+* The read legs stay open while sae fires, so the input pair's kickback is shared
+* with the bitline, and close six stages later, once the decision is under way.
 xtp1 ts16 tp1 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xtp2 tp1 tp2 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xtp3 tp2 tp3 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xtp4 tp3 tp4 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xtp5 tp4 tp5 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xtp6 tp5 tp6 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xtp7 tp6 tp7 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 
 * read-leg release
-* rsel_off closes the read legs through the controller before sae fires, so that
-* the sense amplifier's kickback stays on the read lines and off the bitlines. It
-* rises in reads only: a write keeps its read legs shut, so rsel_off and the
-* controller's read-leg gates behind it stay quiet. The NAND takes the tap one
-* stage up the chain, where ts4 rises as ts5 falls.
-* ts4 at the inner input for speed; 2.1 um of gate on ts4, against the 2.52 um
-* that the inverter this replaces put on ts5
-xro_b ts4 rd rsel_off_b vdd vss row_decoder_nand2 wn=1.26 wp=0.84
-* the kit's inv_4 widths with the faster standard-threshold PMOS, so that the
-* controller flow's inv_4 driving cell is a slower model of it; drives 16 cell
+* rsel_off closes the read legs through the controller once the sense amplifier has
+* started, and holds them shut until wl_en falls. wl_en gates it as well as rd,
+* because the chain still stands high from a write's replica discharge when rd
+* rises in the low phase before a read.
+xro_b tp6 rd wl_en rsel_off_b vdd vss row_decoder_nand3 wn=1.89 wp=0.84
+* the kit's inv_4 widths with the faster standard-threshold PMOS; drives 16 cell
 * pitches of wire and the controller's inv_8
 xro rsel_off_b rsel_off vdd vss row_decoder_inv wn=2.6 wp=4.0
 
 * sense enable, reads only
-xsae_b ts16 rd tp7 sae_b vdd vss row_decoder_nand3 wn=2.5 wp=1.7
+* sae holds until wl_en falls, so the sense amplifier's decision is never cut short
+* by a fixed pulse; the cost is the read lines' drag after the decision.
+xsae_b ts16 rd wl_en sae_b vdd vss row_decoder_nand3 wn=2.5 wp=1.7
 * drives eight sense amplifier tails and resets across the 64 columns
 xsae sae_b sae vdd vss row_decoder_inv wn=4.0 wp=8.0
 .ends
