@@ -1,28 +1,56 @@
-untrimmed sense amplifier offset of the drawn column, bisection on the bitline split
+untrimmed sense amplifier offset of the drawn column in a read's conditions, bisection on the bitline split
 .include $ROOT/spice/wire_loads.spice
 .include $ROOT/spice/column_mux.spice
 .option klu
-.param vcm_drop=0.1
+
+* read conditions from the macro bench at tt, the read of cycle 2 (signoff sim signoff/sram128x8.toml
+* macro --corner tt): bl63 and blb63 stand at 1.785 and 1.531 V as sae rises, 0.142 V under vdd on
+* average; sae rises in 255 ps (10-90 %), which this driver and load give from a 280 ps input ramp;
+* rsel_b7 reaches vdd/2 452 ps after sae does, which the controller's pull-up here gives from an
+* input delay of 608 ps
+.param vcm_drop=0.142
+.param sae_ramp=280p
+.param legs_delay=608p
+.param hold_end=40p
+.param sae_start=60p
 
 vdd vdd 0 {vdd}
 
-* sae through a driver inverter, real edge
-vsaein sae_in 0 pwl(0 {vdd} 0.2n {vdd} 0.28n 0)
-xsaen sae sae_in 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsaep sae sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* bitlines at vdd minus vcm_drop, split by v(diff), through a high source resistance
-* so that they float like discharging bitlines while sae fires
+* bitlines: set to the split, then released to float as after the wordline's fall
 vdiff diff 0 0
 bsrcl srcl 0 v = v(vdd) - vcm_drop + v(diff)/2
 bsrcr srcr 0 v = v(vdd) - vcm_drop - v(diff)/2
-rsrcl srcl bl 100k
-rsrcr srcr blb 100k
+vhold hold 0 pwl(0 1 {hold_end} 1 {hold_end + 10p} 0)
+sholdl srcl bl hold 0 release
+sholdr srcr blb hold 0 release
+.model release sw vt=0.5 vh=0.1 ron=100 roff=1e15
+cbn bl 0 {16*bl_neighbour_c}
 
-* drawn column: wordlines off, precharge off, read leg open, write driver idle
-xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb vdd 0 0 wbl wblb rbl rblb 0 0 sae dout vdd vdd 0 column
+* sae as the row decoder drives it, into the other seven sense amplifiers and the wire
+vsaein sae_in 0 pwl(0 {vdd} {sae_start} {vdd} {sae_start + sae_ramp} 0)
+xsaen sae sae_in 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsaep sae sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtails tails sae 0 0 sky130_fd_pr__nfet_01v8 w=28.0 l=0.15 ad=8.12 as=8.12 pd=60.06 ps=60.06
+xresets vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=25.4 ps=25.4
+csae sae 0 {63*periphery_wire_c}
 
-* seven idle legs and the wire on the read lines
+* rsel_b as the controller's nand2_8 pulls it up, into seven other legs and the wire
+vlegsin legs_in 0 pwl(0 {vdd} {sae_start + legs_delay} {vdd} {sae_start + legs_delay + 60p} 0)
+xlegsp rsel_b legs_in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlegsn rsel_b legs_in 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=6.38 ps=6.38
+xlegs1 vdd vdd 0 rsel_b vdd vdd vdd vdd vdd 0 column_mux
+xlegs2 vdd vdd 0 rsel_b vdd vdd vdd vdd vdd 0 column_mux
+xlegs3 vdd vdd 0 rsel_b vdd vdd vdd vdd vdd 0 column_mux
+xlegs4 vdd vdd 0 rsel_b vdd vdd vdd vdd vdd 0 column_mux
+xlegs5 vdd vdd 0 rsel_b vdd vdd vdd vdd vdd 0 column_mux
+xlegs6 vdd vdd 0 rsel_b vdd vdd vdd vdd vdd 0 column_mux
+xlegs7 vdd vdd 0 rsel_b vdd vdd vdd vdd vdd 0 column_mux
+crsel rsel_b 0 {63*periphery_wire_c}
+
+* drawn column: wordlines and precharge off, read leg on rsel_b, write driver idle
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb vdd 0 rsel_b wbl wblb rbl rblb 0 0 sae dout vdd vdd 0 column
+
+* the seven idle legs on the read lines and their wire
 xidle1 vdd vdd 0 vdd vdd vdd rbl rblb vdd 0 column_mux
 xidle2 vdd vdd 0 vdd vdd vdd rbl rblb vdd 0 column_mux
 xidle3 vdd vdd 0 vdd vdd vdd rbl rblb vdd 0 column_mux
@@ -30,8 +58,8 @@ xidle4 vdd vdd 0 vdd vdd vdd rbl rblb vdd 0 column_mux
 xidle5 vdd vdd 0 vdd vdd vdd rbl rblb vdd 0 column_mux
 xidle6 vdd vdd 0 vdd vdd vdd rbl rblb vdd 0 column_mux
 xidle7 vdd vdd 0 vdd vdd vdd rbl rblb vdd 0 column_mux
-crl rbl 0 {8*bl_wire_c}
-crlb rblb 0 {8*bl_wire_c}
+crl rbl 0 {7*periphery_wire_c}
+crlb rblb 0 {7*periphery_wire_c}
 cdout dout 0 20f
 
 .ic v(xcol.xsense.q)=0 v(xcol.xsense.qb)={vdd}
@@ -39,50 +67,37 @@ cdout dout 0 20f
 
 * bisection: v(ol) low at the end means the bl side won
 * values live in shell variables because each tran starts a new plot
-* a sample beyond either edge of the window prints no offset_mv, so the run fails
-* rather than pass the edge as a figure
+* nine steps over 48 mV either side, about six sigma at fs, leave a bracket of 0.19 mV; each
+* transient ends 0.9 ns after sae, 0.45 ns after the legs have closed
+* a sample beyond either edge of the window leaves that edge unmoved and prints no offset_mv,
+* so the run fails rather than pass the edge as a figure
 .control
-set low = -0.1
-set high = 0.1
-set valid = 1
-
-alter vdiff dc = $low
-tran 5p 1.4n
-let ol_end = v(xcol.xsense.ol)[length(time) - 1]
-let or_end = v(xcol.xsense.or)[length(time) - 1]
-if ol_end < or_end
-  set valid = 0
-end
-destroy all
-
-alter vdiff dc = $high
-tran 5p 1.4n
-let ol_end = v(xcol.xsense.ol)[length(time) - 1]
-let or_end = v(xcol.xsense.or)[length(time) - 1]
-if ol_end > or_end
-  set valid = 0
-end
-destroy all
-
-if $valid = 1
-  repeat 12
-    let middle = ($low + $high)/2
-    set middle = "$&middle"
-    alter vdiff dc = $middle
-    tran 5p 1.4n
-    let ol_end = v(xcol.xsense.ol)[length(time) - 1]
-    let or_end = v(xcol.xsense.or)[length(time) - 1]
-    if ol_end < or_end
-      set high = $middle
-    else
-      set low = $middle
-    end
-    destroy all
+set low = -0.048
+set high = 0.048
+set first_low = $low
+set first_high = $high
+repeat 9
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alter vdiff dc = $middle
+  tran 10p 1.2n
+  let gap = v(xcol.xsense.ol)[length(time) - 1] - v(xcol.xsense.or)[length(time) - 1]
+  if gap < 0
+    set high = $middle
+  else
+    set low = $middle
   end
-  let offset_mv = 1000*($low + $high)/2
-  echo "offset_mv = $&offset_mv"
+  destroy all
+end
+if $low = $first_low
+  echo "offset below $first_low V, no figure"
 else
-  echo "offset outside the window of $low to $high V, no figure"
+  if $high = $first_high
+    echo "offset above $first_high V, no figure"
+  else
+    let offset_mv = 1000*($low + $high)/2
+    echo "offset_mv = $&offset_mv"
+  end
 end
 .endc
 

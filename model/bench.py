@@ -18,10 +18,8 @@ import make_bench  # noqa: E402
 import make_sram  # noqa: E402
 
 OFFSET_SAMPLES = 20
-OFFSET_WINDOW = 0.04
-OFFSET_STEPS = 7
-COMMON_MODE_DROP = 0.1
 ROW, COLUMN = 15, make_sram.CRITICAL_COLUMN
+OFFSET_DECK = ROOT / "benches" / "column_offset.sp"
 ADDRESS, NEIGHBOUR_ADDRESS = 0x7F, 0x7E
 # the word of column 63 in row 11, the other row that the whole circuit holds as transistors
 ONE_ADDRESS, ONE_NEIGHBOUR_ADDRESS = 0x6F, 0x6E
@@ -324,71 +322,31 @@ def integrated_noise(spectrum, high, low=1e6):
     return float(math.sqrt(np.trapezoid(power, grid)))
 
 
-# offset: the extracted column's sense amplifier, a few fixed seeds
+# offset: the sign-off's own deck on the extracted column, the first seeds of the sign-off's
 
-def sense_cut(netlist_path):
-    """The drawn column's extraction cut to its sense amplifier and read legs: every device with a terminal
-    on a read line or inside the sense amplifier, and the capacitors on their nets, the rest taken to vss."""
-    text = netlist_path.read_text()
-    body = re.search(r"(?ms)^\.subckt column .*?^\.ends\b[^\n]*", text)
-    if not body:
-        raise BenchError(f"{netlist_path.name}: no extracted column")
-    cards = netlist._cards(body[0])
-    head, inner = cards[0], cards[1:-1]
-    inside = lambda net: net.lower().startswith("xsense_") or net.lower() in ("rbl", "rblb")
-    kept, nets = [], {"vss", "vdd_array", "vdd_periph"}
-    for card in inner:
-        words = card.split()
-        if words[0][0] in "xX" and any(inside(net) for net in words[1:4]):
-            kept.append(card)
-            nets |= {net.lower() for net in words[1:5]}
-    capacitors = []
-    for card in inner:
-        words = card.split()
-        if words[0][0] in "cC":
-            first, second = (net.lower() if net.lower() in nets else "vss" for net in words[1:3])
-            if first != second:
-                capacitors.append(f"{words[0]} {first} {second} {words[3]}")
-    if len(kept) < 20:
-        raise BenchError(f"{netlist_path.name}: only {len(kept)} devices of the sense amplifier found")
-    name = "column_sense"
-    return f".subckt {name} " + " ".join(head.split()[2:]) + "\n" + "\n".join(kept + capacitors) + f"\n.ends {name}\n"
+def offset_deck(ctx, seed, template=OFFSET_DECK):
+    """benches/column_offset.sp as signoff runs it: models and supply from the seeded header, the cells
+    from the netlist in place of the deck's own copies, and the extraction's flat names for the
+    sense amplifier's inner nets."""
+    text = template.read_text()
+    title, _, body = text.partition("\n")
+    own = re.compile(r"(?m)^\.include \$ROOT/spice/(column_mux|column|sense_amp)\.spice\n")
+    if not own.search(body) or "xcol.xsense." not in body or ".control" not in body:
+        raise BenchError(f"{template.name}: not the offset deck this bench reads")
+    body = own.sub("", body).replace("$ROOT", str(ROOT)).replace("xcol.xsense.", "xcol.xsense_")
+    return "\n".join([title, f".include header_seed{seed}.spice", f".include {ctx['netlist']}", body])
 
 
-def offset_deck(ctx, seed):
-    vdd = ctx["vdd"]
-    lines = [f"untrimmed offset of the extracted sense amplifier, seed {seed}",
-             f".include header_seed{seed}.spice",
-             f".include {ctx['netlist']}", ".include column_sense.spice",
-             f".include {ROOT / 'spice' / 'wire_loads.spice'}", ".option klu", f".param vcm_drop={COMMON_MODE_DROP}",
-             "vdd vdd 0 {vdd}", "vsaein sae_in 0 pwl(0 {vdd} 0.2n {vdd} 0.28n 0)",
-             "xsaen sae sae_in 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             "xsaep sae sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "vdiff diff 0 0", "bsrcl srcl 0 v = v(vdd) - vcm_drop + v(diff)/2",
-             "bsrcr srcr 0 v = v(vdd) - vcm_drop - v(diff)/2", "rsrcl srcl bl 100k", "rsrcr srcr blb 100k",
-             "xcol " + "0 " * 16 + "bl blb vdd 0 0 0 0 rbl rblb 0 0 sae dout vdd vdd 0 column_sense"]
-    lines += [f"xidle{i} vdd vdd 0 vdd vdd vdd rbl rblb vdd 0 column_mux" for i in range(1, 8)]
-    lines += ["crl rbl 0 {8*bl_wire_c}", "crlb rblb 0 {8*bl_wire_c}", "cdout dout 0 20f",
-              ".ic v(xcol.xsense_q)=0 v(xcol.xsense_qb)={vdd} v(xcol.xsense_ol)={vdd} v(xcol.xsense_or)={vdd} "
-              "v(xcol.xsense_dl)={vdd} v(xcol.xsense_dr)={vdd}",
-              ".save v(xcol.xsense_ol) v(xcol.xsense_or)",
-              ".control", f"set low = -{OFFSET_WINDOW}", f"set high = {OFFSET_WINDOW}"]
-    for _ in range(OFFSET_STEPS):
-        lines += ["let middle = ($low + $high) / 2", 'set middle = "$&middle"', "alter vdiff dc = $middle",
-                  "tran 5p 1.4n",
-                  "let gap = v(xcol.xsense_ol)[length(time) - 1] - v(xcol.xsense_or)[length(time) - 1]",
-                  "if gap < 0", "  set high = $middle", "else", "  set low = $middle", "end", "destroy all"]
-    # an offset beyond the window leaves one end where it started, and such a sample prints no figure
-    lines += [f"if $low = -{OFFSET_WINDOW}", "  set broken = 1", "end", f"if $high = {OFFSET_WINDOW}", "  set broken = 1", "end",
-              "if $?broken", f'  echo "the decision does not change between -{OFFSET_WINDOW} and {OFFSET_WINDOW} V"',
-              "else", "  let offset_mv = 1000 * ($low + $high) / 2", '  echo "offset_mv = $&offset_mv"', "end",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def common_mode_drop(template=OFFSET_DECK):
+    """The read lines' distance under vdd at sae, as the offset deck sets it."""
+    found = re.findall(r"(?m)^\.param vcm_drop=([-+\d.eE]+)\s*$", template.read_text())
+    if len(found) != 1:
+        raise BenchError(f"{template.name}: no single vcm_drop")
+    return float(found[0])
 
 
 def offsets(ctx, samples=OFFSET_SAMPLES):
     folder = init(ctx["folder"] / "offset")
-    (folder / "column_sense.spice").write_text(sense_cut(ctx["netlist"]))
     header = ctx["header"].read_text()
     if "MC_MM_SWITCH=0" not in header or not re.search(r"(?m)^\.option seed=\d+", header):
         raise BenchError(f"{ctx['header'].name}: no mismatch switch or seed to set")
@@ -501,28 +459,33 @@ def main(argv=None):
         if latch is None:
             raise BenchError("sense_amp has no latch nmos xlnl")
         latch_vt = read.fitted_device(fitted, latch.kind, latch.width, latch.length)["vt"]
-        sense = sense_block(ctx, vdd - COMMON_MODE_DROP, vdd - latch_vt)
+        sense = sense_block(ctx, vdd - common_mode_drop(), vdd - latch_vt)
         splits, edge, sae = model_split(ctx, fitted, wires, blocks, waves, sense["input_ff"] * 1e-15)
         offset = offsets(ctx, args.samples)
         bandwidth = 1 / (4 * sense["tau_ps"] * 1e-12)
         noise = integrated_noise(sense["spectrum"], bandwidth)
         mean, sigma = statistics.fmean(offset), statistics.stdev(offset)
-        fail = read.read_fail_log10({0: splits[0], 1: splits[1]}, mean, sigma, noise)
         model_mv = 1e3 * min(splits[0], splits[1])
         wordline = waves["wordline"]
         rise = wordline.crossing(vdd / 2, True, edge) - edge
         fall = wordline.crossing(vdd / 2, False, edge + rise) - edge
         close = waves["rsel_b"].crossing(vdd / 2, True, edge + rise) - edge
         access, driver, _, _, _ = sizing.cell_ratios(blocks["bitcell"])
-        i_cell = read.cell_current(read.fitted_device(fitted, "nfet", access.width, access.length),
-                                   read.fitted_device(fitted, "nfet", driver.width, driver.length), vdd, vdd, vdd)
+        access_params = read.fitted_device(fitted, "nfet", access.width, access.length)
+        driver_params = read.fitted_device(fitted, "nfet", driver.width, driver.length)
+        i_cell = read.cell_current(access_params, driver_params, vdd, vdd, vdd)
+        cell_sigma = read.cell_current_sigma(access_params, driver_params, sizing.sigma_vt("nfet", access.width, access.length),
+                                             sizing.sigma_vt("nfet", driver.width, driver.length), vdd)
+        split_sigmas = {bit: read.cell_split_sigma(splits[bit], cell_sigma) for bit in (0, 1)}
+        fail = read.read_fail_log10({0: splits[0], 1: splits[1]}, split_sigmas, mean, sigma, noise)
         worst = 0 if splits[0] <= splits[1] else 1
         loads = splits[f"loads{worst}"]
         c_path = loads.bitline + loads.read_line
         printed = {"split_mv": model_mv, "split_read0_mv": 1e3 * splits[0], "split_read1_mv": 1e3 * splits[1],
                    "split_equation5_mv": 1e3 * read.split_equation5(i_cell, fall - rise, c_path),
                    "read_fail_per_access": 10**fail, "read_fail_log10": fail,
-                   "offset_sigma_mv": 1e3 * sigma, "offset_mean_mv": 1e3 * mean, "offset_samples": len(offset),
+                   "cell_current_sigma_pct": 100 * cell_sigma, "split_sigma_read0_mv": 1e3 * split_sigmas[0],
+                   "split_sigma_read1_mv": 1e3 * split_sigmas[1], "offset_sigma_mv": 1e3 * sigma, "offset_mean_mv": 1e3 * mean, "offset_samples": len(offset),
                    "noise_mv": 1e3 * noise, "noise_band_ghz": bandwidth * 1e-9, "regeneration_ps": sense["tau_ps"],
                    "cell_current_ua": 1e6 * i_cell, "bitline_ff": 1e15 * loads.bitline,
                    "bitline_cells_ff": 1e15 * loads.bitline_cells, "bitline_wire_ff": 1e15 * loads.bitline_wire,

@@ -178,15 +178,19 @@ def split(path, waveforms, vdd, start, stop, high, low):
     return float(history[-1, path.index(high)] - history[-1, path.index(low)])
 
 
-def read_fail_log10(splits, offset_mean, offset_sigma, noise_sigma):
-    """Worse of the two reads, as the base-10 logarithm of its probability: the sense amplifier's offset,
-    with its mean, and its noise against each split. The logarithm stays finite where the probability
-    itself is under the smallest double.
+def read_fail_log10(splits, split_sigmas, offset_mean, offset_sigma, noise_sigma):
+    """Worse of the two reads, as the base-10 logarithm of its probability: the read cell's split, with its
+    own spread, against the sense amplifier's offset, with its mean, and its noise. The logarithm stays
+    finite where the probability itself is under the smallest double.
 
-    splits maps the bit read to its split. A positive offset favours the read of 0, since the
-    bl side must then lead by that much to win. noise_sigma is an estimate: the input-referred noise
-    of .noise at the sense amplifier's decision point, integrated over a band set by its regeneration
-    time, which a dynamic comparator has only approximately."""
+    splits maps the bit read to its nominal split and split_sigmas to the split's sigma from the read
+    cell's own mismatch (cell_split_sigma). A positive offset favours the read of 0, since the bl side
+    must then lead by that much to win. noise_sigma is an estimate: the input-referred noise of .noise
+    at the sense amplifier's decision point, integrated over a band set by its regeneration time, which
+    a dynamic comparator has only approximately.
+
+    A read counts as failed only where the latch resolves the wrong way. A read with too little margin
+    also fails if the latch is still undecided when sae falls, and that case is not in the figure."""
     from scipy.stats import norm
 
     for name, value in (("offset sigma", offset_sigma), ("noise sigma", noise_sigma)):
@@ -194,18 +198,56 @@ def read_fail_log10(splits, offset_mean, offset_sigma, noise_sigma):
         if value < 0:
             raise ModelError(f"{name} must not be negative, not {value!r}")
     _number("offset mean", offset_mean, positive=False)
-    if set(splits) != {0, 1}:
-        raise ModelError(f"a split for each of the reads of 0 and 1 is needed, not {sorted(splits)}")
+    for name, table in (("split", splits), ("split sigma", split_sigmas)):
+        if not isinstance(table, dict) or set(table) != {0, 1}:
+            raise ModelError(f"a {name} for each of the reads of 0 and 1 is needed, not {table!r}")
     margins = {1: _number("split of 1", splits[1], positive=False) - offset_mean,
                0: _number("split of 0", splits[0], positive=False) + offset_mean}
-    total = math.hypot(offset_sigma, noise_sigma)
-    if total == 0:
-        raise ModelError("offset and noise sigma are both zero")
-    return max(float(norm.logsf(margin / total)) for margin in margins.values()) / math.log(10)
+    worst = -math.inf
+    for bit, margin in margins.items():
+        spread = _number(f"split sigma of {bit}", split_sigmas[bit], positive=False)
+        if spread < 0:
+            raise ModelError(f"split sigma of {bit} must not be negative, not {spread!r}")
+        total = math.sqrt(offset_sigma**2 + noise_sigma**2 + spread**2)
+        if total == 0:
+            raise ModelError("offset, noise and split sigma are all zero")
+        worst = max(worst, float(norm.logsf(margin / total)))
+    return worst / math.log(10)
 
 
-def read_fail_probability(splits, offset_mean, offset_sigma, noise_sigma):
-    return 10 ** read_fail_log10(splits, offset_mean, offset_sigma, noise_sigma)
+def read_fail_probability(splits, split_sigmas, offset_mean, offset_sigma, noise_sigma):
+    return 10 ** read_fail_log10(splits, split_sigmas, offset_mean, offset_sigma, noise_sigma)
+
+
+def cell_current_sigma(access, driver, sigma_access, sigma_driver, vdd, step=1e-3):
+    """Relative sigma of the read current of one cell from the threshold mismatch of its access and
+    driver devices, each taken alone and added in quadrature. Sensitivities are central differences
+    of cell_current at the start of the read (wordline and bitline at vdd)."""
+    for name, value in (("access sigma", sigma_access), ("driver sigma", sigma_driver)):
+        _number(name, value, positive=False)
+        if value < 0:
+            raise ModelError(f"{name} must not be negative, not {value!r}")
+    nominal = cell_current(access, driver, vdd, vdd, vdd)
+    if nominal <= 0:
+        raise ModelError("the cell conducts no read current")
+    total = 0.0
+    for which, sigma in ((0, sigma_access), (1, sigma_driver)):
+        currents = []
+        for shift in (step, -step):
+            devices = [dict(access), dict(driver)]
+            devices[which]["vt"] += shift
+            currents.append(cell_current(devices[0], devices[1], vdd, vdd, vdd))
+        total += ((currents[0] - currents[1]) / (2 * step) * sigma / nominal) ** 2
+    return math.sqrt(total)
+
+
+def cell_split_sigma(split_value, relative_sigma):
+    """Sigma of a split that a cell leaves, which equation (5) makes proportional to its current."""
+    _number("split", split_value, positive=False)
+    _number("relative sigma", relative_sigma, positive=False)
+    if relative_sigma < 0:
+        raise ModelError(f"relative sigma must not be negative, not {relative_sigma!r}")
+    return abs(split_value) * relative_sigma
 
 
 def fitted_device(fitted, kind, width, length):

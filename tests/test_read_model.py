@@ -151,30 +151,76 @@ def test_garbled_waveform_fails(times, volts):
 
 # read-failure probability
 
+NO_SPREAD = {0: 0.0, 1: 0.0}
+
+
 def test_read_fail_known_answer():
-    assert read.read_fail_probability({0: 0.1, 1: 0.1}, 0.0, 0.02, 0.0) == pytest.approx(norm.sf(5.0), rel=1e-6, abs=0)
+    assert read.read_fail_probability({0: 0.1, 1: 0.1}, NO_SPREAD, 0.0, 0.02, 0.0) == pytest.approx(norm.sf(5.0), rel=1e-6, abs=0)
     # noise adds to the offset in quadrature: 0.03 and 0.04 make 0.05
-    assert read.read_fail_probability({0: 0.1, 1: 0.1}, 0.0, 0.03, 0.04) == pytest.approx(norm.sf(2.0), rel=1e-6, abs=0)
+    assert read.read_fail_probability({0: 0.1, 1: 0.1}, NO_SPREAD, 0.0, 0.03, 0.04) == pytest.approx(norm.sf(2.0), rel=1e-6, abs=0)
+
+
+def test_read_fail_adds_the_cells_spread_in_quadrature():
+    # 0.02 of offset, 0.01 of noise and 0.02 of split make 0.03
+    spread = {0: 0.02, 1: 0.02}
+    assert read.read_fail_probability({0: 0.15, 1: 0.15}, spread, 0.0, 0.02, 0.01) == pytest.approx(norm.sf(5.0), rel=1e-6, abs=0)
+    # the spread of each read goes with its own split
+    first = read.read_fail_probability({0: 0.1, 1: 0.1}, {0: 0.0, 1: 0.0283}, 0.0, 0.02, 0.0)
+    second = read.read_fail_probability({0: 0.1, 1: 0.1}, {0: 0.0283, 1: 0.0}, 0.0, 0.02, 0.0)
+    assert first == pytest.approx(norm.sf(0.1 / math.hypot(0.02, 0.0283)), rel=1e-6, abs=0)
+    assert second == pytest.approx(first, rel=1e-9, abs=0)
+    assert first > read.read_fail_probability({0: 0.1, 1: 0.1}, NO_SPREAD, 0.0, 0.02, 0.0)
 
 
 def test_read_fail_takes_the_worse_read_in_both_orders():
     # a positive offset mean favours the read of 0 and costs the read of 1
-    first = read.read_fail_probability({0: 0.10, 1: 0.12}, 0.005, 0.02, 0.0)
-    second = read.read_fail_probability({0: 0.12, 1: 0.10}, 0.005, 0.02, 0.0)
+    first = read.read_fail_probability({0: 0.10, 1: 0.12}, NO_SPREAD, 0.005, 0.02, 0.0)
+    second = read.read_fail_probability({0: 0.12, 1: 0.10}, NO_SPREAD, 0.005, 0.02, 0.0)
     assert first == pytest.approx(norm.sf(0.105 / 0.02), rel=1e-6, abs=0)
     assert second == pytest.approx(norm.sf(0.095 / 0.02), rel=1e-6, abs=0)
     assert second > first
-    flipped = read.read_fail_probability({0: 0.10, 1: 0.12}, -0.005, 0.02, 0.0)
+    flipped = read.read_fail_probability({0: 0.10, 1: 0.12}, NO_SPREAD, -0.005, 0.02, 0.0)
     assert flipped == pytest.approx(norm.sf(0.095 / 0.02), rel=1e-6, abs=0)
 
 
-@pytest.mark.parametrize("splits, mean, sigma, noise", [({1: 0.1}, 0.0, 0.01, 0.001), ({0: 0.1, 1: 0.1}, 0.0, -0.01, 0.001),
-                                                         ({0: 0.1, 1: float("nan")}, 0.0, 0.01, 0.001),
-                                                         ({0: 0.1, 1: 0.1}, 0.0, 0.0, 0.0),
-                                                         ({0: 0.1, 1: 0.1}, None, 0.01, 0.001)])
-def test_read_fail_refuses_garbled_inputs(splits, mean, sigma, noise):
+@pytest.mark.parametrize("splits, spread, mean, sigma, noise", [
+    ({1: 0.1}, NO_SPREAD, 0.0, 0.01, 0.001), ({0: 0.1, 1: 0.1}, NO_SPREAD, 0.0, -0.01, 0.001),
+    ({0: 0.1, 1: float("nan")}, NO_SPREAD, 0.0, 0.01, 0.001), ({0: 0.1, 1: 0.1}, NO_SPREAD, 0.0, 0.0, 0.0),
+    ({0: 0.1, 1: 0.1}, NO_SPREAD, None, 0.01, 0.001), ({0: 0.1, 1: 0.1}, {0: 0.01}, 0.0, 0.01, 0.001),
+    ({0: 0.1, 1: 0.1}, {0: 0.01, 1: -0.01}, 0.0, 0.01, 0.001), ({0: 0.1, 1: 0.1}, None, 0.0, 0.01, 0.001)])
+def test_read_fail_refuses_garbled_inputs(splits, spread, mean, sigma, noise):
     with pytest.raises(read.ModelError):
-        read.read_fail_probability(splits, mean, sigma, noise)
+        read.read_fail_probability(splits, spread, mean, sigma, noise)
+
+
+def test_cell_current_sigma_known_answer():
+    # a strong driver leaves the access device in saturation with alpha 1, so dI/dVt is its drive
+    # and the relative sigma is sigma Vt over the overdrive of 1.3 V
+    access = device(drive=1e-4, vt=0.5, alpha=1.0, vd0=0.5)
+    driver = device(drive=1.0, vt=0.5, alpha=1.0, vd0=0.5)
+    assert read.cell_current_sigma(access, driver, 0.013, 0.0, 1.8) == pytest.approx(0.01, rel=0.02, abs=0)
+    assert read.cell_current_sigma(access, driver, 0.026, 0.0, 1.8) == pytest.approx(0.02, rel=0.02, abs=0)
+
+
+def test_cell_current_sigma_counts_the_driver_in_quadrature():
+    access, driver = device(drive=1e-4), device(drive=2e-4)
+    alone = read.cell_current_sigma(access, driver, 0.01, 0.0, 1.8)
+    other = read.cell_current_sigma(access, driver, 0.0, 0.01, 1.8)
+    assert alone > 0 and other > 0
+    assert read.cell_current_sigma(access, driver, 0.01, 0.01, 1.8) == pytest.approx(math.hypot(alone, other), rel=1e-9, abs=0)
+    # a weak driver takes a share of the current's spread
+    assert other > read.cell_current_sigma(access, device(drive=1.0), 0.0, 0.01, 1.8)
+
+
+def test_cell_split_sigma_and_garbled_inputs():
+    assert read.cell_split_sigma(0.2, 0.05) == pytest.approx(0.01, rel=1e-9, abs=0)
+    assert read.cell_split_sigma(-0.2, 0.05) == pytest.approx(0.01, rel=1e-9, abs=0)
+    with pytest.raises(read.ModelError):
+        read.cell_split_sigma(0.2, -0.05)
+    with pytest.raises(read.ModelError):
+        read.cell_current_sigma(device(), device(), float("nan"), 0.0, 1.8)
+    with pytest.raises(read.ModelError):
+        read.cell_current_sigma(device(), device(), 0.01, 0.0, 0.3)
 
 
 # loads of the read path from an extracted column
@@ -287,19 +333,27 @@ def test_integrated_noise_known_answer_and_band():
         bench.integrated_noise(spectrum, 1e12)
 
 
-def test_sense_cut_keeps_the_sense_amplifier_and_grounds_the_rest(tmp_path):
-    lines = [".subckt column bl blb rbl rblb sae vdd_periph vss"]
-    lines += [f"X{i} xsense_dl rbl xsense_tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5" for i in range(24)]
-    lines += ["X90 xcell0_q wl0 bl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3",
-              "C1 rbl xwrite_wdb 1e-15", "C2 rbl xsense_dl 2e-15", "C3 xcell0_q bl 1e-15", ".ends column"]
-    path = tmp_path / "cells.spice"
-    path.write_text("\n".join(lines) + "\n")
-    cut = bench.sense_cut(path)
-    assert "X90" not in cut and "X0 " in cut
-    assert "C1 rbl vss 1e-15" in cut and "C2 rbl xsense_dl 2e-15" in cut and "C3" not in cut
-    path.write_text("\n".join(lines[:1] + lines[1:5] + lines[-1:]) + "\n")
+def test_offset_deck_is_the_signoff_deck_on_the_netlist(tmp_path):
+    ctx = {"netlist": tmp_path / "cells.spice"}
+    text = bench.offset_deck(ctx, 7)
+    lines = text.split("\n")
+    assert lines[0] == bench.OFFSET_DECK.read_text().split("\n")[0]
+    assert lines[1] == ".include header_seed7.spice" and lines[2] == f".include {tmp_path / 'cells.spice'}"
+    assert "column_mux.spice" not in text and "$ROOT" not in text and "xcol.xsense." not in text
+    assert "v(xcol.xsense_ol)" in text and "offset_mv" in text
+    assert bench.offset_deck(ctx, 7).count("\n") == bench.offset_deck(ctx, 8).count("\n")
+
+
+def test_offset_deck_and_common_mode_refuse_another_deck(tmp_path):
+    other = tmp_path / "other.sp"
+    other.write_text("title\n.include $ROOT/spice/wire_loads.spice\n.end\n")
     with pytest.raises(bench.BenchError):
-        bench.sense_cut(path)
+        bench.offset_deck({"netlist": tmp_path / "cells.spice"}, 1, other)
+    with pytest.raises(bench.BenchError):
+        bench.common_mode_drop(other)
+    other.write_text("title\n.param vcm_drop=0.12\n.end\n")
+    assert bench.common_mode_drop(other) == pytest.approx(0.12, rel=1e-9, abs=0)
+    assert 0.02 < bench.common_mode_drop() < 0.4
 
 
 def test_bench_without_signoff_settings_fails(monkeypatch):
@@ -324,7 +378,7 @@ def test_access_time_of_an_unknown_corner_fails():
 
 def test_read_fail_stays_finite_far_under_the_smallest_double():
     # 50 sigma: the probability underflows, its logarithm does not
-    log10 = read.read_fail_log10({0: 0.2, 1: 0.2}, 0.0, 0.004, 0.0)
+    log10 = read.read_fail_log10({0: 0.2, 1: 0.2}, NO_SPREAD, 0.0, 0.004, 0.0)
     assert log10 == pytest.approx(norm.logsf(50.0) / math.log(10), rel=1e-6, abs=0)
     assert -560 < log10 < -530
 
