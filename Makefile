@@ -8,7 +8,7 @@ GENERATED := spice/controller.spice spice/sram128x8.spice benches/macro.sp bench
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic fit fits size mismatch netlist views read test signoff check check-corner crossings layout wire_loads layout_png vmin datasheet flow
+.PHONY: all rtl logic fit fits size mismatch netlist views read test signoff check check-corner crossings layout wire_loads layout_png vmin margin datasheet flow
 
 all: rtl fits size layout wire_loads netlist
 
@@ -85,6 +85,11 @@ crossings:
 # minimum supply of each mismatch sample, about two hours on four cores
 vmin: layout
 	$(PYTHON) scripts/vmin.py --work build/vmin --output doc/vmin.md --table doc/vmin.csv
+
+# sense and write margins of 20 mismatch samples at ss and sf, -40 and 105 C, 1.62 and 1.52 V
+MARGIN_JOBS ?= 8
+margin: layout
+	$(PYTHON) scripts/margin.py --work build/margin --output doc/margin.md -j $(MARGIN_JOBS)
 
 # datasheet from the last sign-off run; RUN names it, such as the commit and the command
 DATASHEET_RUN ?= build/signoff/sram128x8

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import struct
 import sys
 from pathlib import Path
@@ -96,3 +97,109 @@ def test_worst_rows_fail_on_an_unknown_or_cut_row(tmp_path):
     (folder / "table.md").write_text(header + "| read_access | at most 4 | 2.86 |\n")
     with pytest.raises(datasheet.DataError):
         datasheet.worst_rows(tmp_path, [config])
+
+
+def test_figures_take_timed_measures_only_when_asked():
+    text = "decide_c2_7 = 3.1e-10 targ= 2.53e-08 trig= 2.5e-08\nsae_high_c2 = failed\nbit_errors = 0\n"
+    assert datasheet.figures(text) == {"bit_errors": 0.0}
+    assert datasheet.figures(text, timed=True) == {"decide_c2_7": pytest.approx(3.1e-10), "bit_errors": 0.0}
+
+
+def timing_log(errors=0, holds=0):
+    return f"access_ns = 2.4\nbit_errors = {errors:e}\nhold_errors = {holds:e}\n"
+
+
+def test_step_outcome():
+    assert datasheet.step_outcome(timing_log()) == "pass"
+    assert datasheet.step_outcome(timing_log(errors=3)) == "fail"
+    assert datasheet.step_outcome(timing_log(holds=1)) == "fail"
+    assert datasheet.step_outcome("bit_errors = failed\nhold_errors = 0\n") == "no result"
+    assert datasheet.step_outcome("") == "no result"
+
+
+def threshold_runner(setup_ns, hold_ns, calls, garbled=()):
+    def run(kind, corner, index, value):
+        calls.append((kind, corner, index, value))
+        if value in garbled:
+            return "ngspice: timestep too small\n"
+        return timing_log(errors=0 if value >= (setup_ns if kind == "setup" else hold_ns) else 2)
+    return run
+
+
+def test_bisection_closes_on_the_threshold():
+    calls = []
+    run = threshold_runner(0.37, -0.2, calls)
+    tried = datasheet.bisect("setup", "ff", run)
+    assert [value for value, _ in tried] == pytest.approx([1.0, 0.0, 0.5, 0.25, 0.375, 0.3125])
+    found = datasheet.needed("setup", tried)
+    assert found["needed_ns"] == pytest.approx(0.375) and found["failed_ns"] == pytest.approx(0.3125)
+    assert [call[2] for call in calls] == list(range(datasheet.SEARCH_STEPS))
+    found = datasheet.needed("hold", datasheet.bisect("hold", "ss", run))
+    assert found["failed_ns"] < -0.2 <= found["needed_ns"] and found["needed_ns"] - found["failed_ns"] < 0.07
+
+
+def test_bisection_takes_no_result_as_a_failure():
+    tried = datasheet.bisect("setup", "ss", threshold_runner(0.37, 0, [], garbled=(0.5,)))
+    assert (0.5, "no result") in tried
+    found = datasheet.needed("setup", tried)
+    assert found["no_result"] == 1 and found["needed_ns"] > 0.5
+
+
+def test_search_that_never_passes_or_never_fails():
+    never = datasheet.needed("setup", datasheet.bisect("setup", "ss", threshold_runner(5.0, 5.0, [])))
+    assert never["needed_ns"] is None and never["failed_ns"] == pytest.approx(2.9375)
+    always = datasheet.needed("hold", datasheet.bisect("hold", "ss", threshold_runner(-5.0, -5.0, [])))
+    assert always["failed_ns"] is None and always["needed_ns"] == pytest.approx(-0.9375)
+    assert datasheet.shown_search(never)[0] == "none passed up to 3"
+    assert datasheet.shown_search(always)[1] == "none down to -0.94"
+
+
+def write_search(work, outcomes):
+    steps = []
+    for (kind, corner), tried in outcomes.items():
+        for index, (value, passed) in enumerate(tried):
+            folder = work / "search" / f"{kind}_{corner}_{index}" / "spec" / "search" / corner
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text(timing_log(errors=0 if passed else 1))
+            steps.append({"kind": kind, "corner": corner, "index": index, "ns": value,
+                          "outcome": "pass" if passed else "fail"})
+    (work / "search.json").write_text(json.dumps({"commit": "commit 1234567", "date": "2026-01-01",
+                                                   "command": "make datasheet", "steps": steps}))
+
+
+def test_read_search_judges_every_step_again(tmp_path):
+    outcomes = {(kind, corner): [(1.0, True), (0.0, corner == "ff"), (0.5, True)]
+                for kind in ("setup", "hold") for corner in ("ss", "ff")}
+    write_search(tmp_path, outcomes)
+    search = datasheet.read_search(tmp_path)
+    assert search["found"][("setup", "ss")]["needed_ns"] == pytest.approx(0.5)
+    assert search["found"][("setup", "ss")]["failed_ns"] == pytest.approx(0.0)
+    assert search["found"][("hold", "ff")]["needed_ns"] == pytest.approx(0.0)
+    assert search["found"][("hold", "ff")]["failed_ns"] is None
+    assert search["commit"] == "commit 1234567" and search["steps"][("hold", "ss")] == 3
+    assert "| ss | 0.50 | 0.00 | 0.50 | 0.00 |" in "\n".join(datasheet.search_text(search))
+
+
+def test_read_search_fails_on_a_lost_or_changed_log(tmp_path):
+    outcomes = {(kind, corner): [(1.0, True)] for kind in ("setup", "hold") for corner in ("ss", "ff")}
+    write_search(tmp_path, outcomes)
+    log = tmp_path / "search" / "hold_ff_0" / "spec" / "search" / "ff" / "run.log"
+    log.write_text(timing_log(errors=2))
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_search(tmp_path)
+    log.unlink()
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_search(tmp_path)
+    with pytest.raises(datasheet.DataError):
+        datasheet.read_search(tmp_path / "none")
+
+
+def test_search_deck_moves_the_inputs_at_the_arrival():
+    setup = datasheet.timing_deck("setup", "n.spice", 0.3, datasheet.SEARCH_CYCLES)
+    hold = datasheet.timing_deck("hold", "n.spice", -0.25, datasheet.SEARCH_CYCLES)
+    assert "ven en_source 0 pwl(0 {0*vdd} 14.7n {0*vdd} 14.8n {1*vdd})" in setup
+    assert "ven en_source 0 pwl(0 {0*vdd} 4.75n {0*vdd} 4.85n {1*vdd})" in hold
+    assert "vwe we_source 0 pwl(0 {0*vdd} 14.7n {0*vdd} 14.8n {1*vdd} 34.7n {1*vdd} 34.8n {0*vdd})" in setup
+    # 0x7E (column 6 of each bit) starts opposite to the 0x5A written into it, 0x7F opposite to 0xA5
+    assert ".ic v(xsram.xcell15_6.q)={vdd}" in setup and ".ic v(xsram.xcell15_7.qb)={vdd}" in setup
+    assert "v(q0)={0*vdd}" in setup and "v(q1)={1*vdd}" in setup
