@@ -4,7 +4,7 @@ ADDR ?= 0x7F
 DATA ?= 0xA5
 CORNERS := tt ss sf ff fs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := spice/controller.spice spice/sram128x8.spice benches/macro.sp benches/pattern.sp
+GENERATED := spice/controller.spice spice/sram128x8.spice benches/macro.sp benches/pattern.sp benches/write.sp
 
 export TMPDIR ?= /tmp
 
@@ -61,6 +61,7 @@ netlist:
 	$(PYTHON) scripts/make_sram.py --output build/netlist/sram128x8.spice
 	$(PYTHON) scripts/make_bench.py macro --output build/netlist/macro.sp
 	$(PYTHON) scripts/make_bench.py pattern --output build/netlist/pattern.sp
+	$(PYTHON) scripts/make_write_bench.py --controller build/rtl/controller.spice --output build/netlist/write.sp
 
 # copy what was just built over the committed views, which signoff compares; the whole
 # circuit is typed again after the wire loads are copied, since it reads them
@@ -71,6 +72,7 @@ views: rtl wire_loads
 	cp build/netlist/sram128x8.spice spice/sram128x8.spice
 	cp build/netlist/macro.sp benches/macro.sp
 	cp build/netlist/pattern.sp benches/pattern.sp
+	cp build/netlist/write.sp benches/write.sp
 
 read: check-corner layout
 	$(PYTHON) scripts/make_bench.py read --address $(ADDR) --data $(DATA) --output build/read/read.sp

@@ -149,8 +149,10 @@ xrs8 rwl7 rwl_far vdd vss row_decoder_replica_section
 xrpre rbl_rep wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 crwire rbl_rep vss {16*bl_wire_c}
 xrc0 rbl_rep rwl_far vdd vss row_decoder_replica_cell
-xrc1 rbl_rep rwl_far vdd vss row_decoder_replica_cell
-* 2 of the 4 discharge in reads only, so a write gets a longer pulse
+* 3 of the 4 discharge in reads only, so a write's pulse is about half as long again.
+* The far end of the wordline then nears vdd, which the far cell needs at sf and 105 C,
+* where the high bitline sags through its NMOS write leg.
+xrc1 rbl_rep rwl_far rd vdd vss row_decoder_read_replica_cell
 xrc2 rbl_rep rwl_far rd vdd vss row_decoder_read_replica_cell
 xrc3 rbl_rep rwl_far rd vdd vss row_decoder_read_replica_cell
 xrc4 rbl_rep vss row_decoder_dummy_cell
