@@ -135,5 +135,47 @@ The first cut was then reviewed by reading its netlists and benches and by runni
      - The logic_setup_slack row: -0.0075 ns after three attempts; the fourth, a stronger rsel_off driver in the row decoder gated by rd and the constraint taking rsel_off at that driver's input, gave +0.054 ns (``ctrl_flow``). The read legs now close 0.09 ns earlier at tt and the split there fell from 216 to 202 mV (whole circuit, extracted column).
    * - V14
      - One of five mismatch samples at sf, 1.62 V and 105 C failed to write the far cell of the drawn column in the first run of ``make vmin``. The second run, with other draws on the next controller, and the third, on the rd-gated rsel_off driver, did not repeat it; in the third, every sample at sf and 105 C writes down to 1.32 V.
-     - None yet. The write pulse in writes is timed by two replica cells, and the write row is only required at sf and -40 C.
-     - Open. ``doc/vmin.md`` as committed in 71bac1a listed the failure; no CI row covers sf at 105 C with mismatch on the whole circuit.
+     - The write had no margin there, and the write bench did not see it (V16).
+     - Closed by V16.
+
+Review of the landed design
+---------------------------
+
+The whole circuit was reviewed again after the specification was built, by reading its netlists and benches and by running the macro bench with the sense amplifier's nodes saved and the minimum-supply deck with 20 mismatch samples at sf, 1.62 V and 105 C. Figures marked macro are from ``signoff sim signoff/sram128x8.toml macro --corner C`` on the whole circuit with the extracted column 63. Figures marked margin are from ``make margin`` (``doc/margin.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Case
+     - Finding
+     - Fix
+     - Test or run
+   * - V15
+     - Column 63's StrongARM decided only 0.14 to 0.16 ns before its fixed sae pulse of seven chain stages ended, at tt, ss and sf (macro, commit 2ceb0ec). The read legs closed before sae, so the read lines floated on about 27 fF, and the input pair's kickback dragged them to 1.12 and 0.99 V at ss, where the pair has little overdrive left. In ``make vmin`` bit 7 read wrong at 1.42 V at sf in 3 of 5 samples.
+     - sae is the sixteenth chain stage AND rd AND wl_en, so it holds until the clock falls, and no decision is cut short. The read legs close six chain stages after sae (rsel_off from a NAND3 of that tap, rd and wl_en), so the kickback is shared between read line and bitline while the pair decides. At ss the read lines stand near 1.35 and 1.2 V at the decision, against 1.12 and 0.99 V before (macro, ss, waveforms). The cost is the read lines' common-mode drag after the decision, which the precharge restores (``rl_cm_drop_mv`` 577 mV at tt against 153 mV).
+     - The macro bench prints ``sense_decision_ns`` (sae's rise to the slowest StrongARM output's fall, every bit of every read) and ``sense_margin_ns`` (that decision to sae's fall) at every corner, and the project row ``sense_margin`` holds the margin at 1 ns or more. ``make margin`` prints both for each of 160 mismatch samples at ss and sf, -40 and 105 C, 1.62 and 1.52 V. The offset bench (V19) decides in the same conditions.
+   * - V17
+     - rsel_off pulsed in the low phase after every write that a read followed, because rd rose as the latches opened while ts4 still stood high from the write's replica discharge (macro, tt). The decoder bench ran a read and then a write, so it never saw this.
+     - rsel_off is a NAND3 of its tap, rd and wl_en, so it can rise only in a read's high phase.
+     - The decoder bench now runs a read, a write and a read, with rd rising just after the write's falling edge. The rows ``decoder_write_rsel_off`` (no pulse from the write's edge to the next read's) and ``decoder_read_rsel_off`` (one in each read) hold it. The committed decoder of commit 2ceb0ec gives ``rsel_off_write_pulses`` 1 on the new bench at tt, and the fixed one 0 at all five corners.
+   * - V18
+     - The write-data lines wd0 to wd7 carried no wire in the whole circuit.
+     - ``scripts/make_sram.py`` loads wd\ *b* with the periphery wire of 8(\ *b* + 1) cell pitches, from the controller to the far end of the bit's eight columns, and wd7 with 63 pitches to column 63, whose own pitch is in its extraction.
+     - ``tests/test_make_sram.py``.
+   * - V19
+     - The offset bench tied rsel_b low and held the bitlines through 100 kOhm, where a read never senses, and the model bench measured its own offset on a netlist cut to the sense amplifier.
+     - ``benches/column_offset.sp`` sets the bitlines to the split and lets them float, as after the wordline's fall, drives sae through the row decoder's own output inverter into the load of the whole line, and closes the read legs after sae through a pull-up like the controller's nand2_8, with the edges and common mode of the macro bench at tt. Both configurations and the model bench run this deck, and nine bisection steps over 48 mV either side resolve the offset to 0.1 mV in about 2 s a run, against 8.7 s.
+     - The rows ``sa_offset_sigma`` (both configurations) and ``sa_offset_mean`` (at most 5 mV either way). At fs the extracted column gives 7.42 mV sigma and +0.72 mV mean, at tt 6.65 and -0.08 mV (``signoff sim signoff/column.toml offset``, 40 seeds).
+   * - V20
+     - The read-failure probability took the nominal split against the sense amplifier's offset and noise, and left out the spread of the split from the read cell's own mismatch.
+     - ``model/read.py`` adds the cell's split sigma in quadrature for each read, from the threshold mismatch of its access and driver devices by the kit's formula, with the split proportional to the cell current. A read still undecided when sae falls is not counted, and the model and the datasheet say so.
+     - ``tests/test_read_model.py``. The model bench prints ``cell_current_sigma_pct`` and ``split_sigma_read0_mv``/``split_sigma_read1_mv``; at tt the cell adds 6.7 and 7.6 mV of sigma to the split, about as much as the offset.
+   * - V16
+     - Three of 20 mismatch samples of the whole circuit at sf, 1.62 V and 105 C did not write bit 7 of 0x7F, the far cell of the drawn column, or wrote it only as the wordline fell (``make vmin`` deck, commit 2ceb0ec). With two replica cells timing a write, the pulse ended while the far end of the wordline stood at 1.54 V, and the high bitline sagged to 1.08 V through the NMOS write leg. The write bench flipped every seed there with at least 66 ps to spare, because its clock came through a kit buffer, wen drove one write driver instead of eight, and the wordline's cells were lumped capacitance, so its low write line had fallen to 0.24 V when the far wordline crossed half the supply, against 0.52 V in the whole circuit.
+     - One replica cell times a write's pulse and four a read's, so a write's pulse at sf is 0.50 to 0.60 ns against 0.35 to 0.41 ns and its far end nears the supply. The read's pulse is unchanged (decoder bench, tt and ss). The write bench is typed by ``scripts/make_write_bench.py`` from the controller's netlist, with the whole circuit's clock source and loads, all eight write drivers on wen, and the pass gates and pull-down of a cell holding 0 at every wordline pitch. It gives 94 ps of margin without mismatch on the old decoder, against 96 ps in the whole circuit, and misses 4 of 100 seeds there at 105 C. A write at tt costs about 0.85 pJ more, because the half-selected bitlines discharge longer.
+     - The locked write_flip row (sf, -40 C) and the project row ``write_flip_hot`` (sf, 105 C), 100 seeds each: at least 266 and 224 ps from the flip to the far wordline's fall (write bench). The whole circuit's samples 1 to 20 at sf, 1.62 V, 105 C and -40 C all write, samples 8, 12 and 20 with 237, 217 and 241 ps. ``make margin`` prints the write flip margin of every sample at ss and sf, both temperature ends, 1.62 and 1.52 V. This closes V14.
+   * - V22
+     - The datasheet named a path of the machine and gave setup and hold only as checked, not searched.
+     - ``make datasheet`` searches the inputs' arrival for setup and for hold at ss and ff on a short whole-circuit deck (six bisection steps each, over -1 to 3 ns from the edge), records the steps with the command and commit, and names every run by command and commit.
+     - ``tests/test_datasheet.py``; the setup and hold table of ``doc/datasheet.md``.
