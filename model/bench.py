@@ -66,6 +66,18 @@ def init(folder):
     return folder
 
 
+def log_trouble(output):
+    """The first line of an ngspice log that voids its run, or None. A singular matrix in the operating
+    point that gmin or source stepping then solved is no trouble; one left unsolved is."""
+    fatal = re.search(r"(?im)^.*\b(error|aborted|timestep too small)\b.*$", output)
+    if fatal:
+        return fatal.group(0).strip()
+    for singular in re.finditer(r"(?im)^.*\bsingular matrix\b.*$", output):
+        if not re.search(r"(?im)^.*stepping completed\b", output[singular.end():]):
+            return singular.group(0).strip()
+    return None
+
+
 def spice(folder, name, text, timeout=900):
     """Runs one deck single-threaded and returns its output; any error voids the run."""
     deck = folder / f"{name}.sp"
@@ -78,9 +90,9 @@ def spice(folder, name, text, timeout=900):
         raise BenchError(f"{name}: ngspice ran past {timeout} s") from None
     output = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(output)
-    trouble = re.search(r"(?im)^.*\b(error|aborted|singular matrix|timestep too small)\b.*$", output)
+    trouble = log_trouble(output)
     if done.returncode != 0 or trouble:
-        where = trouble.group(0).strip() if trouble else f"exit {done.returncode}"
+        where = trouble or f"exit {done.returncode}"
         raise BenchError(f"{name}: ngspice failed ({where}); see {folder / (name + '.log')}")
     print(f"* {name}: {time.monotonic() - started:.1f} s", file=sys.stderr)
     return output

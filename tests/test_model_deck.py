@@ -34,3 +34,16 @@ def test_transistor_deck_starts_each_read_opposite_to_dout_and_the_one_cell_at_1
 def test_split_measures_are_not_added_twice(tmp_path):
     text = deck(tmp_path)
     assert bench.split_measures(text) == []
+
+
+def test_operating_point_solved_by_stepping_is_no_trouble():
+    solved = ("Warning: singular matrix:  check node xsram.rblb7\n\nNote: Starting dynamic gmin stepping\n"
+              "Note: Dynamic gmin stepping completed\nsplit_c1 = 2.54e-01\n")
+    assert bench.log_trouble(solved) is None
+    unsolved = "Warning: singular matrix:  check node xsram.rblb7\n\nNote: Starting dynamic gmin stepping\n"
+    assert bench.log_trouble(unsolved) == "Warning: singular matrix:  check node xsram.rblb7"
+    # stepping that solved an earlier operating point does not cover a later singular matrix
+    later = solved + "Warning: singular matrix:  check node x1\n"
+    assert bench.log_trouble(later) == "Warning: singular matrix:  check node x1"
+    assert bench.log_trouble(solved + "Error: no convergence in transient\n") == "Error: no convergence in transient"
+    assert bench.log_trouble("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n").startswith("doAnalyses")
