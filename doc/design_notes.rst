@@ -133,3 +133,6 @@ Write bench blind to the write failure
 
 Offset measured outside the read's conditions
    The offset bench tied rsel_b low and held the bitlines through 100 kOhm, while a read senses with the bitlines floating after the wordline's fall and, since the change above, the read legs open as sae rises. The model bench ran its own deck on a netlist cut to the sense amplifier, and its offset (3.9 to 4.9 mV sigma) disagreed with the row's (7.7 mV at fs). The deck now floats the bitlines from the split, drives sae through the row decoder's own inverter into the whole line's load and closes the legs through a pull-up like the controller's, with the edges and common mode of the macro bench at tt. Both configurations and the model bench run it. The extracted column gives 7.42 mV sigma and +0.72 mV mean at fs (``signoff sim signoff/column.toml offset --corner fs --samples 40``).
+
+Model bench voided by a solved operating point
+   In the 2-core CI run of commit 792c615 the model bench's whole-circuit deck at fs printed a singular-matrix warning on xsram.rblb7 at its operating point, which dynamic gmin stepping then solved, and ran to its end with every measure found. The bench voided every run whose log named a singular matrix, so the model_split_agreement row had no value at fs and the run failed. A singular matrix now voids a run only where no gmin or source stepping completes after it; an error, an abort or a timestep too small still void it (``tests/test_model_deck.py``). The same deck gives 11.6 % at fs (``signoff sim signoff/sram128x8.toml model --corner fs``).

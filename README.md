@@ -28,59 +28,64 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 ## Results
 
-Figures are from the sign-off run that `.ci/run` made on a clean clone of commit bf32db7 on 2 cores (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`); the run of commit b7bc047 on 8 cores gave the same figures, the model's errors within 0.001 %. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
+Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`): commit 792c615 on 2 cores, and commit 82ccbde on 8 cores, whose circuits, benches and figures are the same. The model bench at fs is from the 8-core run, since the 2-core run stopped it on an operating-point warning that gmin stepping had already solved (see the design notes). In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| read access, clock edge to dout | at most 4 ns | 2.85 ns | ss | extracted column in the whole circuit | met |
-| bitline split at sense enable, 15 cells opposite, neighbour column against it | at least 120 mV | 157 mV | ss | extracted column in the whole circuit | met |
-| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.787 mW | tt | extracted column in the whole circuit | missed, pending |
+| read access, clock edge to dout | at most 4 ns | 2.82 ns | ss | extracted column in the whole circuit | met |
+| bitline split at sense enable, 15 cells opposite, neighbour column against it | at least 120 mV | 160 mV | ss | extracted column in the whole circuit | met |
+| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.839 mW | tt | extracted column in the whole circuit | missed, pending |
 | function, whole circuit at 0x7F and at 0x6A and 0x7B, every corner (bit errors) | 0 | 0 | all | extracted column in the whole circuit | met |
 | function, longer pattern at tt (bit errors) | 0 | 0 | tt | extracted column in the whole circuit | met |
 | dout held through writes and idle cycles (errors) | 0 | 0 | all | extracted column in the whole circuit | met |
-| sense amplifier offset sigma, 40 seeds | at most 10 mV | 7.7 mV | fs | extracted column (both configurations) | met |
-| write flips within the wordline pulse, 100 seeds | all | all | sf | extracted column | met |
+| sense decision to sae's fall, every bit of every read (project row) | at least 1 ns | 3.39 ns | ss | extracted column in the whole circuit | met |
+| sense amplifier offset sigma, 40 seeds, in a read's conditions | at most 10 mV | 7.42 mV | fs | extracted column (both configurations) | met |
+| sense amplifier offset mean, 40 seeds (project row) | -5 to 5 mV | -1.02 mV | ss | extracted column | met |
+| write flips within the wordline pulse, 100 seeds, -40 C | all | all | sf | extracted column | met |
+| write flips within the wordline pulse, 100 seeds, 105 C (project row) | all | all | sf | extracted column | met |
 | storage-node rise in a read | at most 350 mV | 120 mV | fs | extracted column | met |
 | read SNM at 1.62 V, mean of 40 seeds | at least 50 mV | 328 mV | fs | schematic cell (DC, which a capacitance-only extraction does not change) | met |
 | read SNM sigma at 1.62 V, 40 seeds | at most 190 mV | 12.7 mV | fs | schematic cell (DC) | met |
-| model against transistors on split | within 15 % | 11.4 % | fs | model against the whole circuit with the extracted column | met |
+| model against transistors on split | within 15 % | 11.6 % | fs | model against the whole circuit with the extracted column | met |
 | controller testbench against the behavioural array (failures) | 0 | 0 | | gate-level netlist in Icarus | met |
 | unknown controller outputs after reset | 0 | 0 | | gate-level netlist in Icarus | met |
 | controller setup slack, slow and fast Liberty with 5 % derate | at least 0 | 0.054 ns | slow | OpenROAD flow, routed | met |
 | controller hold slack | at least 0 | 0.31 ns | fast | OpenROAD flow, routed | met |
 | controller routing violations | 0 | 0 | | OpenROAD flow | met |
-| access, stretch | at most 3 ns | 2.85 ns | ss | extracted column in the whole circuit | met |
-| read-failure probability per access at 1.62 V, stretch | at most 1e-9 | below 1e-320 | ss | model | met |
+| access, stretch | at most 3 ns | 2.82 ns | ss | extracted column in the whole circuit | met |
+| read-failure probability per access at 1.62 V, stretch | at most 1e-9 | 2.7e-91 | sf | model, with the read cell's mismatch | met |
 
-The drawn column (`signoff run signoff/column.toml`, same run) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 211.6 fF of extracted wiring. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
+The decoder bench's rows (one wordline pulse in each cycle, sae in reads only, and rsel_off once in each read and never from a write's rising edge to the next read's, in a read, a write and a read) and the column and controller benches' rows are met at every corner. The drawn column (`signoff run signoff/column.toml`, same runs) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 211.6 fF of extracted wiring. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
 
-The macro bench at each corner, from the same run (times from the clock's rising edge):
+The macro bench at each corner, from the same runs (times from the clock's rising edge; the decision and the sense margin are the worst over every bit of the bench's six reads, the write margin the smaller of its two writes of the far cell of column 63):
 
-| Corner | Access (ns) | Split (mV) | Far wordline rise / fall (ns) | Read legs closed (ns) | sae (ns) | Half-selected swing (mV) | Read lines after sae, dip / left (mV) |
-|---|---:|---:|---|---:|---:|---:|---|
-| tt | 1.92 | 202 | 0.59 / 0.82 | 0.93 | 1.32 | 786 | 666 / 153 |
-| ss | 2.85 | 157 | 0.85 / 1.18 | 1.36 | 1.92 | 601 | 567 / 142 |
-| sf | 2.35 | 170 | 0.68 / 0.96 | 1.10 | 1.57 | 630 | 549 / 130 |
-| ff | 1.34 | 245 | 0.42 / 0.60 | 0.68 | 0.94 | 1058 | 776 / 177 |
-| fs | 1.70 | 213 | 0.53 / 0.74 | 0.83 | 1.19 | 913 | 776 / 166 |
+| Corner | Access (ns) | Split (mV) | Far wordline rise / fall (ns) | sae (ns) | Read legs closed (ns) | Decision after sae (ns) | Sense margin (ns) | Write margin (ns) | Half-selected swing (mV) | Read lines after sae, dip / left (mV) |
+|---|---:|---:|---|---:|---:|---:|---:|---:|---:|---|
+| tt | 1.90 | 215 | 0.60 / 0.83 | 1.31 | 1.76 | 0.24 | 3.94 | 0.250 | 798 | 586 / 577 |
+| ss | 2.82 | 160 | 0.87 / 1.20 | 1.90 | 2.57 | 0.39 | 3.39 | 0.339 | 611 | 495 / 488 |
+| sf | 2.31 | 171 | 0.70 / 0.97 | 1.55 | 2.10 | 0.31 | 3.69 | 0.292 | 630 | 471 / 463 |
+| ff | 1.34 | 304 | 0.43 / 0.61 | 0.94 | 1.26 | 0.15 | 4.28 | 0.182 | 1114 | 698 / 688 |
+| fs | 1.69 | 233 | 0.55 / 0.75 | 1.18 | 1.58 | 0.20 | 4.07 | 0.233 | 910 | 689 / 680 |
 
-At tt a read takes 8.29 pJ and a write 7.46 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.787 mW. By supply group, per read and per write: array 1.44 and 2.84 pJ, sense amplifiers and write drivers 1.99 and 0.58 pJ, row decoder 2.41 and 1.78 pJ, controller 2.45 and 2.25 pJ. The drawn cell is 7.43 um wide, so each line across the array (wordline, pre_b, wsel, rsel_b, wen, sae) carries about 91 fF of wire. The controller's read-leg gates, which close its setup slack, cost 0.037 mW of it; since rsel_off rises in reads only, writes no longer swing them, and the stronger rsel_off driver adds to the decoder's share of a read, 0.002 mW less in all. The five attempts at the power row and what the next one needs are in `doc/design_notes.rst`.
+At tt a read takes 8.84 pJ and a write 7.95 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.839 mW. By supply group, per read and per write: array 1.63 and 3.61 pJ, sense amplifiers and write drivers 2.09 and 0.58 pJ, row decoder 2.43 and 1.66 pJ, controller 2.69 and 2.09 pJ. The margins of this release cost 0.052 mW against 0.787 mW before: the write pulse of one replica cell about 0.04 mW (the half-selected bitlines discharge longer in a write), the held sae about 0.016 mW (the read lines are left about 0.58 V low at tt and restored by the precharge), and the wire on the write-data lines about 0.012 mW, less 0.02 mW that rsel_off no longer spends after writes. The drawn cell is 7.43 um wide, so each line across the array (wordline, pre_b, wsel, rsel_b, wen, sae, wd) carries about 91 fF of wire. The attempts at the power row and what the next one needs are in `doc/design_notes.rst`.
 
-The model bench (same run) predicts the split at every corner from alpha-power fits, extracted loads, the sense amplifier's offset (20 seeds) and its noise (an estimate from `.noise`), all simulated in the same run, and simulates the split itself on the whole circuit, in two cycles from stored words: the far cell of column 63 read as 0, then its cell in row 11 read as 1, each with column 62 beside it holding the same bit. The transistor split is the smaller of the two, which was the read of 0 at every corner:
+The model bench (same runs) predicts the split at every corner from alpha-power fits, extracted loads, the sense amplifier's offset (20 seeds of the offset bench's own deck) and its noise (an estimate from `.noise`), all simulated in the same run, and simulates the split itself on the whole circuit, in two cycles from stored words: the far cell of column 63 read as 0, then its cell in row 11 read as 1, each with column 62 beside it holding the same bit. The read-failure probability adds the spread of the split from the read cell's own threshold mismatch, by the kit's formula, to the offset and the noise; it does not cover a read still undecided when sae falls with the clock, which the sense margin above bounds.
 
-| Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset sigma (mV) | Noise (mV rms) |
-|---|---:|---:|---:|---:|---:|
-| tt | 220 | 211 | 4.4 | 4.4 | 1.17 |
-| ss | 171 | 163 | 4.7 | 4.2 | 1.55 |
-| sf | 177 | 173 | 1.9 | 3.9 | 0.61 |
-| ff | 289 | 267 | 8.3 | 4.5 | 0.88 |
-| fs | 251 | 226 | 11.4 | 4.9 | 1.45 |
+| Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset mean / sigma (mV) | Cell split sigma, read of 0 / 1 (mV) | Noise (mV rms) | Read failure per access (log10) |
+|---|---:|---:|---:|---|---|---:|---:|
+| tt | 234 | 223 | 5.2 | -0.23 / 6.03 | 6.7 / 7.6 | 1.15 | -145 |
+| ss | 174 | 164 | 5.9 | -1.14 / 5.70 | 6.0 / 7.1 | 1.52 | -93 |
+| sf | 178 | 173 | 2.9 | -1.08 / 5.17 | 7.1 / 8.3 | 0.59 | -91 |
+| ff | 328 | 310 | 5.9 | 0.81 / 6.16 | 7.7 / 8.3 | 0.87 | -243 |
+| fs | 270 | 242 | 11.6 | 0.49 / 6.75 | 6.0 / 6.7 | 1.44 | -192 |
 
-`make vmin` (outside CI, `doc/vmin.md`) sweeps the supply of the whole circuit with five mismatch samples at ss and sf, -40 and 105 C. The sweep in `doc/vmin.md` started on commit b7bc047 and was written out at bf32db7, which changes no circuit. Every sample passes down to 1.52 V, and the worst lowest passing supply is 1.52 V at sf; at ss and 105 C two samples now fail to read at 1.32 V, where all five passed on commit 71bac1a, since the read legs close earlier. Every failure at 1.42 V and above is a read; the first writes fail at 1.32 V, at ss and -40 C. The first run, on the controller before its read-leg gates changed, had one sample at sf and 105 C that failed to write the far cell of the drawn column already at 1.62 V; the two runs since did not repeat it, and the design review keeps it open.
+The transistor split is the smaller of the two reads, which was the read of 0 at every corner.
+
+`make margin` (outside CI, `doc/margin.md`) writes 0xA5 over 0x5A into 0x7F on the whole circuit, reads it, writes 0x5A and reads it, so that the far cell of the drawn column is written and read in both polarities, with 20 mismatch samples at ss and sf, -40 and 105 C, 1.62 and 1.52 V. All 160 runs pass (started on the circuit of commit 2e2ff81, written out at 792c615, which changes no circuit). The longest decision is 0.455 ns after sae (ss, 105 C, 1.52 V), the smallest sense margin 2.99 ns (ss, -40 C, 1.52 V) and the smallest write margin 0.207 ns (sf, 105 C, 1.62 V). `make vmin` (`doc/vmin.md`) was not rerun on this circuit; its sweep is from commit b7bc047, on the pulsed sae and the two-cell write pulse.
 
 ![The drawn critical column: 16 bitcells in two groups between tap rows, then precharge and mux leg, write driver, sense amplifier and output latch](doc/column_layout.png)
 
-The model's sizing table is `doc/sizing.md` (`make size`), and the device-mismatch run against the kit's formula is `doc/mismatch.md` (`make mismatch`, 40 copies a device at tt). Both are from the model and the schematic. Each block's shortest bench at the crossings of the supply and temperature ranges is in `doc/crossings.md` (`make crossings`, schematic), where all 30 runs pass.
+The model's sizing table is `doc/sizing.md` (`make size`), and the device-mismatch run against the kit's formula is `doc/mismatch.md` (`make mismatch`, 40 copies a device at tt). Both are from the model and the schematic. Each block's shortest bench at the crossings of the supply and temperature ranges is in `doc/crossings.md` (`make crossings` at commit 79c4a84, schematic), where 29 of 30 runs pass. The one miss is the offset bench at sf, 1.62 V and 105 C: the schematic column's offset without mismatch is -6.09 mV, outside the -5 to 5 mV that the project's row holds the mean to at the locked corners. It is listed in `signoff/pending` and not mended.
 
 ## Blocks
 
@@ -96,6 +101,7 @@ The model's sizing table is `doc/sizing.md` (`make size`), and the device-mismat
 | critical column (16 cells, precharge, mux leg, write driver, sense amplifier) | `spice/column.spice`, layout `layout/column.tcl` | 1, as column 63 and bit 7 |
 | wire loads per cell pitch | `spice/wire_loads.spice` | generated by `scripts/wire_loads.py` from the extracted column |
 | whole circuit | `spice/sram128x8.spice` | generated by `scripts/make_sram.py` |
+| write testbench | `benches/write.sp` | generated by `scripts/make_write_bench.py` from the controller's netlist |
 
 The specification names an NMOS 8:1 column mux. An NMOS leg cannot pass a small split near vdd, because its gate-source voltage is then only the split itself. Each leg therefore has NMOS devices for writing and PMOS devices for reading.
 
@@ -118,7 +124,7 @@ python3 -m pip install -r requirements.txt && make check
 | `make fit CORNER=ss` | sweeps every device size of the blocks in ngspice and fits alpha, threshold and drive into `model/params/ss.json` |
 | `make fits` | `make fit` at the five corners |
 | `make size` | applies the model's equations to the fits and writes `doc/sizing.md` |
-| `make netlist` | types out the whole circuit and its two long benches into `build/netlist` |
+| `make netlist` | types out the whole circuit, its two long benches and the write testbench into `build/netlist` |
 | `make views` | copies the built controller, whole circuit and benches over the committed ones |
 | `make layout` | draws the critical column with Magic into `build/layout/column.gds` |
 | `make wire_loads` | extracts the drawn column through `signoff extract` and types the wire loads per cell pitch |
