@@ -120,10 +120,10 @@ Two sign-offs side by side
 The failures below were met while the read and the write were given margin over corners, temperature and mismatch. Runs named ``macro`` and ``decoder`` are ``signoff sim signoff/sram128x8.toml BENCH --corner C`` on the whole circuit with the extracted column 63, and ``margin`` is ``make margin``.
 
 Decision at the end of the sae pulse
-   Column 63's StrongARM output crossed half the supply 0.42 ns after sae rose and 0.16 ns before the seven-stage sae pulse ended at ss (macro, commit 2ceb0ec), so its output latch flipped while sae was already falling. The read legs had closed before sae, and the input pair's kickback drew the floating read lines down to 1.12 and 0.99 V, where the pair had little overdrive left. sae now holds until wl_en falls, and the read legs close six chain stages after sae rises, so the kickback is shared with the bitline while the pair decides. At ss the decision comes 0.39 ns after sae with 3.39 ns to spare before sae falls, and the read lines stand near 1.35 and 1.2 V when it is made (macro, ss). The read lines now end the high phase about 0.58 V below vdd at tt against 0.15 V, and a read takes 8.61 pJ against 8.29 pJ (macro, tt).
+   Column 63's StrongARM output crossed half the supply 0.42 ns after sae rose and 0.16 ns before the seven-stage sae pulse ended at ss (macro, commit 2ceb0ec), so its output latch flipped while sae was already falling. The read legs had closed before sae, and the input pair's kickback drew the floating read lines down to 1.12 and 0.99 V, where the pair had little overdrive left. sae now holds until wl_en falls, and the read legs close six chain stages after sae rises, so the kickback is shared with the bitline while the pair decides. At ss the decision comes 0.39 ns after sae with 3.39 ns to spare before sae falls, and the read lines stand near 1.35 and 1.2 V when it is made (macro, ss, commit 173baae, and the CI run of b33841e). The read lines now end the high phase about 0.58 V below vdd at tt against 0.15 V, and a read takes 8.61 pJ against 8.29 pJ (macro, tt, commit 173baae).
 
 rsel_off in the low phase after a write
-   The NAND of rd and ts4 that drove rsel_off rose 0.6 ns after the clock fell on a write, since rd rose as the latches opened for the next read while ts4 still stood high from the write's replica discharge, and the read-leg gates swung for nothing (macro, tt). The decoder bench ran a write only after a read, so it did not show this; run with a read after the write, the old decoder gives one rsel_off pulse in the write's cycle (decoder, tt). rsel_off is now a NAND3 that takes wl_en as well, and a write takes 7.06 pJ against 7.46 pJ (macro, tt).
+   The NAND of rd and ts4 that drove rsel_off rose 0.6 ns after the clock fell on a write, since rd rose as the latches opened for the next read while ts4 still stood high from the write's replica discharge, and the read-leg gates swung for nothing (macro, tt). The decoder bench ran a write only after a read, so it did not show this; run with a read after the write, the old decoder gives one rsel_off pulse in the write's cycle (decoder, tt). rsel_off is now a NAND3 that takes wl_en as well, and a write takes 7.06 pJ against 7.46 pJ (macro, tt, commit 173baae).
 
 Write short at sf and 105 C with mismatch
    One of 20 mismatch samples of the whole circuit did not write bit 7 of 0x7F, the far cell of the drawn column, at sf, 1.62 V and 105 C, and two more wrote with 25 and 27 ps to spare (``make vmin`` deck on the held sae). With two replica cells in writes, the pulse ended while the far end of the wordline stood at 1.54 V. The high bitline sagged to 1.08 V through the NMOS write leg, so the cell sat near its trip point while the wordline was high and resolved only after it fell. One replica cell now discharges in writes and all four in reads. The write pulse at sf is 0.50 to 0.60 ns against 0.35 to 0.41 ns, and all 20 samples write with at least 217 ps before the wordline falls at 105 C and 261 ps at -40 C. The read pulse is unchanged (decoder, tt and ss). A write at tt costs 7.76 pJ against 6.91 pJ on the same deck, because the half-selected bitlines discharge longer.

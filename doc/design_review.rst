@@ -88,11 +88,11 @@ The first cut was then reviewed by reading its netlists and benches and by runni
    * - V2
      - Power 0.656 mW at tt against 0.6 mW.
      - Precharge PMOS are 0.42 um, and pre_b is driven by one sky130_fd_sc_hd__clkbuf_8 placed in the controller's RTL rather than added by the netlist converter. The pulse ends when a replica column of cells discharges a replica bitline, and sae is a short pulse. The macro bench prints the energy of each supply group per read and per write, the half-selected swing and the wordline, pulse-end and sae edges at every corner.
-     - Still missed: 0.752 mW at tt (macro, CI run of commit 9d54b0e). The drawn cell is 7.43 um wide, so every line across the array carries 91 fF of wire, against 22 fF estimated. The attempts and their figures are in the design notes, and the row stands in ``signoff/pending``.
+     - Still missed: 0.752 mW at tt (macro, CI run of commit 9d54b0e), and 0.839 mW after the margins of V15 to V18 (CI run of commit b33841e). The drawn cell is 7.43 um wide, so every line across the array carries 91 fF of wire, against 22 fF estimated. The attempts and their figures are in the design notes, and the row stands in ``signoff/pending``.
    * - V3
      - Sense amplifier kickback pulled the selected bitline down while its wordline was up.
      - rsel_off from the tap chain closes the read legs through the controller before sae, and sae is a pulse, so the read lines take back their charge.
-     - The macro bench prints ``bl_kick_mv`` (0 at tt) and ``rl_cm_dip_mv`` and ``rl_cm_drop_mv`` at every corner, and ``rsel_off_ns`` beside ``sae_ns``.
+     - The macro bench prints ``bl_kick_mv`` (0 at tt) and ``rl_cm_dip_mv`` and ``rl_cm_drop_mv`` at every corner, and ``rsel_off_ns`` beside ``sae_ns``. V15 later moved the legs' closing after sae, once the wordline has fallen, and holds sae to the clock's fall; the kickback then reaches the bitline only after its cells are shut off (``bl_kick_mv`` 427 mV at tt).
    * - V4
      - Split 114 mV at ff against 120 mV.
      - sae fires well after the read legs close, so the split is frozen when it is sensed. The pulse has two replica cells in writes and four in reads.
@@ -179,3 +179,7 @@ The whole circuit was reviewed again after the specification was built, by readi
      - The datasheet named a path of the machine and gave setup and hold only as checked, not searched.
      - ``make datasheet`` searches the inputs' arrival for setup and for hold at ss and ff on a short whole-circuit deck (six bisection steps each, over -1 to 3 ns from the edge), records the steps with the command and commit, and names every run by command and commit.
      - ``tests/test_datasheet.py``; the setup and hold table of ``doc/datasheet.md``.
+   * - V21
+     - ``.ci/run`` took 44.7 minutes on 8 cores and 260 core-minutes on a clean clone of commit 2ceb0ec, more than a 2-core machine runs in the 120 minutes a landing allows. The write bench took 27 s a run and the offset bench 8.7 s, each 100 or 400 times.
+     - The write bench simulates one write from the settled low phase (5 to 13 s a run), the offset deck nine bisection steps of 1.2 ns (about 2 s a run against 8.7 s), and the model bench uses that deck for its 20 offset seeds (about 2.5 minutes a corner against 4 to 7). The lock now judges the read-failure row at ss and sf, which run at 1.62 V already, so the model bench runs once a corner. The whole-circuit decks keep their 20 ps step, since a coarser one moved the split.
+     - ``.ci/run`` on a clean clone of commit b33841e: 23 minutes 10 seconds on 8 cores and 126 core-minutes, green. Commit 792c615 on 2 cores (``taskset -c 0,1``): 68 minutes 42 seconds and 120 core-minutes, with other work on the other cores for part of it, as the README says. Inside the 8-core run the write bench took 25 core-minutes, the offset bench 9.4 in each configuration, the macro bench 38 and the model bench 15.

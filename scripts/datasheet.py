@@ -476,9 +476,9 @@ def write(run, column_run, model_corners, timing, search, vmin_rows, run_name, d
     rows = worst_rows(run, [ROOT / "signoff/sram128x8.limits.toml", ROOT / "signoff/sram128x8.toml"])
     macro = corner_figures(run, "macro", ["access_ns", "split_mv", "wl_far_ns", "sae_ns", "bit_errors", "hold_errors"])
     power = corner_figures(run, "macro", ["power_mw", "energy_read_pj", "energy_write_pj"], ["tt"])["tt"]
-    model = corner_figures(run, "model", ["split_mv", "transistor_split_mv", "split_error_pct", "offset_sigma_mv",
-                                          "noise_mv"], model_corners)
-    fail = corner_figures(run, "model", ["read_fail_log10"], model_corners, "_vdd_1.62")
+    model = corner_figures(run, "model", ["split_mv", "transistor_split_mv", "split_error_pct", "offset_mean_mv",
+                                          "offset_sigma_mv", "split_sigma_read0_mv", "split_sigma_read1_mv", "noise_mv",
+                                          "read_fail_log10"], model_corners)
 
     lines = ["# sram128x8 datasheet", "",
              "sram128x8 is a single-port 128 x 8 bit SRAM hard macro on the sky130A PDK. It holds 16 rows of 64 of its own 6T "
@@ -546,21 +546,30 @@ def write(run, column_run, model_corners, timing, search, vmin_rows, run_name, d
               "in the same run, and the read-failure probability from that split, the sense amplifier's offset sigma and its "
               "noise. The noise is an estimate from `.noise` on the sense amplifier at its decision point, since ngspice has "
               "no periodic noise analysis and its devices are silent in a transient run.", "",
+              "The read-failure probability is the chance that a read resolves the wrong way. Three spreads are added in "
+              "quadrature and set against the nominal split at sense enable: the read cell's split, the sense amplifier's offset "
+              "(with its mean) and its input noise. The cell's spread comes from the threshold mismatch of its access and driver "
+              "devices, by the PDK's formula, with the split taken as proportional to the cell current. The offset is that of "
+              "the offset bench's own deck, 20 seeds on the extracted column in a read's conditions. The figure does not cover "
+              "a read still undecided when sae falls with the clock, which the macro bench's sense margin bounds.", "",
               "The failure probability is far below what a double can hold, so the bench prints it as 0 beside its "
-              "base-10 logarithm, which the table gives. Offset sigma and noise are the model bench's own, from 20 seeds "
-              "of the sense amplifier and its read legs cut from the extracted column, and from `.noise`.", "",
-              "| Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset sigma (mV) | Noise (mV rms) | "
-              "log10 of read failures per access at 1.62 V |",
-              "|---|---:|---:|---:|---:|---:|---:|"]
+              "base-10 logarithm, which the table gives at each corner's own supply. The specification states it at 1.62 V, "
+              "the supply of ss and sf.", "",
+              "| Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset mean / sigma (mV) | "
+              "Cell split sigma, read of 0 / 1 (mV) | Noise (mV rms) | log10 of read failures per access |",
+              "|---|---:|---:|---:|---|---|---:|---:|"]
     for corner in model_corners:
         values = model[corner]
         lines.append(f"| {corner} | {values['split_mv']:.0f} | {values['transistor_split_mv']:.0f} | "
-                     f"{values['split_error_pct']:.1f} | {values['offset_sigma_mv']:.1f} | {values['noise_mv']:.2f} | "
-                     f"{fail[corner]['read_fail_log10']:.0f} |")
+                     f"{values['split_error_pct']:.1f} | {values['offset_mean_mv']:.2f} / {values['offset_sigma_mv']:.2f} | "
+                     f"{values['split_sigma_read0_mv']:.1f} / {values['split_sigma_read1_mv']:.1f} | "
+                     f"{values['noise_mv']:.2f} | {values['read_fail_log10']:.0f} |")
 
     lines += ["", "## Minimum supply", "",
-              "From `make vmin` (doc/vmin.md names its run): each fixed-seed mismatch sample of the whole circuit, with the "
-              "extracted column, writes and reads a word at falling supplies.", "",
+              "From `make vmin` (doc/vmin.md names its run, which may be of an earlier circuit): each fixed-seed mismatch "
+              "sample of the whole circuit, with the extracted column, writes and reads a word at falling supplies. The sense "
+              "and write margins of each mismatch sample at ss and sf, -40 and 105 C, 1.62 and 1.52 V are in doc/margin.md "
+              "(`make margin`).", "",
               "| Corner | Temperature (C) | Lowest passing supply of the worst sample (V) | Of the best sample (V) |",
               "|---|---:|---:|---:|"]
     for (corner, temp), lows in sorted(vmin_rows.items()):
@@ -599,7 +608,7 @@ def write(run, column_run, model_corners, timing, search, vmin_rows, run_name, d
               "write driver a cross-coupled pair that is driven, and the decoder and controller are logic, so no stability "
               "or start-up analysis applies.", "",
               "## Run", "",
-              f"Written by `make datasheet` (scripts/datasheet.py) on {datetime.date.today().isoformat()} from {run_name}. "
+              f"Written by scripts/datasheet.py, the script of `make datasheet`, on {datetime.date.today().isoformat()} from {run_name}. "
               f"The drawn column's own sign-off ended {verdict(Path(column_run) / 'report.json')}, and the "
               f"macro's ended {verdict(Path(run) / 'report.json')}. The setup and hold searches ran with "
               f"`{search['command']}` at {search['commit']} on {search['date']}.", ""]

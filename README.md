@@ -28,7 +28,7 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 ## Results
 
-Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`): commit 792c615 on 2 cores, and commit 82ccbde on 8 cores, whose circuits, benches and figures are the same. The model bench at fs is from the 8-core run, since the 2-core run stopped it on an operating-point warning that gmin stepping had already solved (see the design notes). In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
+Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`): commit 792c615 on 2 cores, and commit b33841e on 8 cores, whose circuits and benches are the same but for the model bench's reading of ngspice warnings, and whose figures are the same. The model bench at fs is from the 8-core run, since the 2-core run stopped it on an operating-point warning that gmin stepping had already solved (see the design notes). In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages (and Icarus Verilog from Debian's packages where it is missing), builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-Times of whole `.ci/run` runs on clean clones with an empty HOME. Commit b7bc047, with no other simulation running, took 35 minutes 49 seconds on 8 cores: the spec check 19.6 minutes and the planted faults 12.9, over the aim of 30 minutes. Commit bf32db7 shortened the model bench's whole-circuit deck from four cycles to two and ran the drawn column's sign-off beside the whole circuit's. On 2 cores (taskset to two cores, with `make vmin` and `make datasheet` running on the other six for its first 45 minutes) it took 108 minutes 13 seconds, within the limit of 120: the spec check 90 minutes, the faults 17. On 8 cores the two sign-offs side by side slowed every whole-circuit run (a macro corner took 14.1 minutes against 7.8) and the spec check took 25.2 minutes, so that run was stopped and the two sign-offs run one after the other again; the two-cycle model deck stays. Commit eaff636, so built, took 37 minutes 17 seconds on 8 cores (the spec check 22.4 minutes, the faults 10.5), with one waveform run of `make datasheet` on one core for its first 8 minutes: still over the aim of 30 minutes, and not run on 2 cores. Every bench's `minutes` is at least three times its longest time inside these runs on 8 cores (macro 7.8 minutes against 60, model 5.6 against 25, controller flow 1.3 against 10, cocotb testbench 0.2 against 3, pattern 8.8 against 30), and macro's also three times its 18.7 minutes in the 2-core run.
+Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit b33841e took 23 minutes 10 seconds on 8 cores with no other simulation running, and 126 core-minutes (user and system time): the column's sign-off checks 1.2 minutes, the whole circuit's spec check 13.5 minutes and its planted faults 8.0 minutes. Commit 792c615, which differs from it only in the model bench's reading of ngspice warnings and in documents, took 68 minutes 42 seconds on 2 cores (`taskset -c 0,1`) and 120 core-minutes; the last runs of `make margin` (to its 14th minute), the timing runs and setup and hold searches of `make datasheet` (its 3rd to 36th minute) and `make crossings` (its 20th to 28th minute) ran on the other six cores. That run ended SIGNOFF FAIL, because the model bench voided its run at fs on a solved operating point (design notes); the 8-core run of the fixed bench passed. Every bench's `minutes` is at least three times its longest run inside these two runs (macro 8.9 minutes against 60, model 4.0 against 25, pattern 5.3 against 30, controller flow 1.0 against 10, cocotb testbench 0.1 against 3, offset 0.13 against 3, write 0.22 and the other decks at most 1.4 against the default of 30).
 
 ## Documents
 

@@ -2,7 +2,7 @@
 
 sram128x8 is a single-port 128 x 8 bit SRAM hard macro on the sky130A PDK. It holds 16 rows of 64 of its own 6T cells behind an 8:1 column mux, with a pulsed predecoded row decoder, PMOS precharge, NMOS write and PMOS read legs, cross-coupled write drivers and StrongARM sense amplifiers. A controller on sky130_fd_sc_hd latches the inputs while clk is low, precharges in the low phase and asserts the wordline and write enable on the rising edge. A replica column times the wordline pulse, and a tapped inverter chain fires sense enable.
 
-Every figure names its source. Rows and corner figures are from the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores.
+Every figure names its source. Rows and corner figures are from the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores.
 
 ## Pins
 
@@ -30,79 +30,95 @@ Every figure names its source. Rows and corner figures are from the sign-off run
 
 ## Timing
 
-Times are from the rising edge of clk at the pin, on the whole circuit with the extracted column 63 (macro bench of the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores). Access is to the last dout bit to cross half the supply, into 20 fF.
+Times are from the rising edge of clk at the pin, on the whole circuit with the extracted column 63 (macro bench of the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores). Access is to the last dout bit to cross half the supply, into 20 fF.
 
 | Corner | Access (ns) | Far wordline rise (ns) | sae (ns) | Bitline split at sae (mV) |
 |---|---:|---:|---:|---:|
-| tt | 1.92 | 0.59 | 1.32 | 202 |
-| ss | 2.85 | 0.85 | 1.92 | 157 |
-| sf | 2.35 | 0.68 | 1.57 | 170 |
-| ff | 1.34 | 0.42 | 0.94 | 245 |
-| fs | 1.70 | 0.53 | 1.19 | 213 |
+| tt | 1.90 | 0.60 | 1.31 | 215 |
+| ss | 2.82 | 0.87 | 1.90 | 160 |
+| sf | 2.31 | 0.70 | 1.55 | 171 |
+| ff | 1.34 | 0.43 | 0.94 | 304 |
+| fs | 1.69 | 0.55 | 1.18 | 233 |
 
-Setup and hold were checked, not searched. Two runs of the whole circuit at each corner move every input (en, we, a, d) 1 ns before each rising edge, or 0.5 ns after it, through two writes and two reads of 0x7F and 0x7E (`make datasheet`, extracted column, no mismatch).
+### Setup and hold
+
+Setup and hold are the arrival of the inputs that the whole circuit needs, found at ss and ff by a bisection of 6 steps over -1 to 3 ns. Every step is a run of the whole circuit with the extracted column 63, without mismatch, in which every input (en, we, a, d) moves that long before each rising edge of clk for setup, or after it for hold, through a write of 0xA5 to 0x7F, a write of 0x5A to 0x7E and a read of 0x7F. The time is taken where the input's 100 ps ramp starts at its source, which drives the pin through 200 ohm. A step passes when no check of the bench fails. A negative setup lets the inputs arrive after the edge, and a negative hold lets them leave before it. The table gives the last passing arrival of each search and the failing one below it, so the true time lies between the two.
+
+| Corner | Setup (ns) | Setup fails at (ns) | Hold (ns) | Hold fails at (ns) |
+|---|---:|---:|---:|---:|
+| ss | 0.25 | 0.19 | 0.12 | 0.06 |
+| ff | 0.12 | 0.06 | 0.06 | 0.00 |
+
+One run of the whole circuit at each corner moves every input 1 ns before each rising edge, and another 0.5 ns after it, through two writes and two reads of 0x7F and 0x7E (`make datasheet`, extracted column, no mismatch).
 
 | Corner | Setup of 1 ns: errors | Hold of 0.5 ns: errors | Access in these runs (ns) |
 |---|---:|---:|---:|
-| tt | 0 | 0 | 1.92 |
-| ss | 0 | 0 | 2.84 |
-| sf | 0 | 0 | 2.34 |
-| ff | 0 | 0 | 1.34 |
-| fs | 0 | 0 | 1.70 |
+| tt | 0 | 0 | 1.90 |
+| ss | 0 | 0 | 2.81 |
+| sf | 0 | 0 | 2.30 |
+| ff | 0 | 0 | 1.33 |
+| fs | 0 | 0 | 1.69 |
 
 ## Power
 
-Alternating reads and writes at 100 MHz draw 0.787 mW at tt (read 8.29 pJ, write 7.46 pJ a cycle), from the macro bench of the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores on the whole circuit with the extracted column. The specification asks for at most 0.6 mW, so this row is missed; the design notes give the cause and the five attempts.
+Alternating reads and writes at 100 MHz draw 0.839 mW at tt (read 8.84 pJ, write 7.95 pJ a cycle), from the macro bench of the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores on the whole circuit with the extracted column. The specification asks for at most 0.6 mW, so this row is missed; the design notes give the cause and the five attempts.
 
 ## Figures against the specification
 
-Each row's worst figure over its corners, from `spec/table.md` of the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores. `signoff` runs this configuration as kind models and labels its netlists schematic, but column 63 is its extraction wherever the source below says so.
+Each row's worst figure over its corners, from `spec/table.md` of the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores. `signoff` runs this configuration as kind models and labels its netlists schematic, but column 63 is its extraction wherever the source below says so.
 
 | Row | Limit | Worst | Unit | Where | Source | Status |
 |---|---|---:|---|---|---|---|
-| read_access | at most 4 | 2.8522 | ns | ss | whole circuit, extracted column | met |
-| bitline_split | at least 120 | 156.85 | mV | ss | whole circuit, extracted column | met |
-| average_power | at most 0.6 | 0.78733 | mW | tt | whole circuit, extracted column | missed |
+| read_access | at most 4 | 2.8176 | ns | ss | whole circuit, extracted column | met |
+| bitline_split | at least 120 | 160 | mV | ss | whole circuit, extracted column | met |
+| average_power | at most 0.6 | 0.83948 | mW | tt | whole circuit, extracted column | missed |
 | function_corners | at most 0 | 0 |  | tt | whole circuit, extracted column | met |
 | function_typical | at most 0 | 0 |  | tt | whole circuit, extracted column | met |
-| sa_offset_sigma | at most 10 | 7.6734 | mV | fs, sigma of 40 samples | extracted column | met |
+| sa_offset_sigma | at most 10 | 7.4182 | mV | fs, sigma of 40 samples | extracted column | met |
 | write_flip | at least 1 | 1 |  | sf sample 1 | extracted column | met |
-| read_disturb | at most 350 | 120.06 | mV | fs | extracted column | met |
+| read_disturb | at most 350 | 120.05 | mV | fs | extracted column | met |
 | snm_mean | at least 50 | 327.95 | mV | fs vdd=1.62, mean of 40 samples | schematic cell | met |
 | snm_sigma | at most 190 | 12.676 | mV | fs vdd=1.62, sigma of 40 samples | schematic cell | met |
-| model_split_agreement | at most 15 | 11.375 | % | fs | model, against the whole circuit with the extracted column | met |
+| model_split_agreement | at most 15 | 11.573 | % | fs | model, against the whole circuit with the extracted column | met |
 | logic_bench | at most 0 | 0 |  | tt | gate-level netlist in Icarus | met |
 | logic_reset | at most 0 | 0 |  | tt | gate-level netlist in Icarus | met |
 | logic_setup_slack | at least 0 | 0.0539 | ns | tt | OpenROAD flow, slow and fast Liberty | met |
 | logic_hold_slack | at least 0 | 0.313 | ns | tt | OpenROAD flow, slow and fast Liberty | met |
 | logic_routing | at most 0 | 0 |  | tt | OpenROAD flow, slow and fast Liberty | met |
-| access_stretch | at most 3 | 2.8522 | ns | ss | whole circuit, extracted column | met (stretch) |
-| read_fail_probability | at most 1e-09 | 0 |  | tt vdd=1.62 | model, against the whole circuit with the extracted column | met (stretch) |
+| access_stretch | at most 3 | 2.8176 | ns | ss | whole circuit, extracted column | met (stretch) |
+| read_fail_probability | at most 1e-09 | 6.6991e-94 |  | ss | model, against the whole circuit with the extracted column | met (stretch) |
 | decoder_read_pulses | at least 1, at most 1 | 1 |  | tt | schematic | met |
 | decoder_write_pulses | at least 1, at most 1 | 1 |  | tt | schematic | met |
 | decoder_read_sae | at least 1, at most 1 | 1 |  | tt | schematic | met |
 | decoder_write_sae | at most 0 | 0 |  | tt | schematic | met |
+| decoder_write_rsel_off | at most 0 | 0 |  | tt | schematic | met |
+| decoder_read_rsel_off | at least 1, at most 1 | 1 |  | tt | schematic | met |
 | column_read | at least 1 | 1 |  | tt | extracted column | met |
 | controller_sequence | at most 0 | 0 |  | tt | schematic of the controller's cells | met |
+| write_flip_hot | at least 1 | 1 |  | sf temp=105 sample 1 | extracted column | met |
+| sense_margin | at least 1 | 3.3938 | ns | ss | whole circuit, extracted column | met |
+| sa_offset_mean | at least -5, at most 5 | -1.0219 | mV | ss, mean of 40 samples | extracted column | met |
 | dout_hold | at most 0 | 0 |  | tt | whole circuit, extracted column | met |
 
 ## Model
 
 The model (model/read.py) predicts the split at sense enable from the alpha-power fits, the loads of the whole circuit with the extracted column and the timing of the tapped chain, all simulated at the same corner in the same run, and the read-failure probability from that split, the sense amplifier's offset sigma and its noise. The noise is an estimate from `.noise` on the sense amplifier at its decision point, since ngspice has no periodic noise analysis and its devices are silent in a transient run.
 
-The failure probability is far below what a double can hold, so the bench prints it as 0 beside its base-10 logarithm, which the table gives. Offset sigma and noise are the model bench's own, from 20 seeds of the sense amplifier and its read legs cut from the extracted column, and from `.noise`.
+The read-failure probability is the chance that a read resolves the wrong way. Three spreads are added in quadrature and set against the nominal split at sense enable: the read cell's split, the sense amplifier's offset (with its mean) and its input noise. The cell's spread comes from the threshold mismatch of its access and driver devices, by the PDK's formula, with the split taken as proportional to the cell current. The offset is that of the offset bench's own deck, 20 seeds on the extracted column in a read's conditions. The figure does not cover a read still undecided when sae falls with the clock, which the macro bench's sense margin bounds.
 
-| Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset sigma (mV) | Noise (mV rms) | log10 of read failures per access at 1.62 V |
-|---|---:|---:|---:|---:|---:|---:|
-| tt | 220 | 211 | 4.4 | 4.4 | 1.17 | -449 |
-| ss | 171 | 163 | 4.7 | 4.2 | 1.55 | -320 |
-| sf | 177 | 173 | 1.9 | 3.9 | 0.61 | -429 |
-| ff | 289 | 267 | 8.3 | 4.5 | 0.88 | -659 |
-| fs | 251 | 226 | 11.4 | 4.9 | 1.45 | -412 |
+The failure probability is far below what a double can hold, so the bench prints it as 0 beside its base-10 logarithm, which the table gives at each corner's own supply. The specification states it at 1.62 V, the supply of ss and sf.
+
+| Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset mean / sigma (mV) | Cell split sigma, read of 0 / 1 (mV) | Noise (mV rms) | log10 of read failures per access |
+|---|---:|---:|---:|---|---|---:|---:|
+| tt | 234 | 223 | 5.2 | -0.23 / 6.03 | 6.7 / 7.6 | 1.15 | -145 |
+| ss | 174 | 164 | 5.9 | -1.14 / 5.70 | 6.0 / 7.1 | 1.52 | -93 |
+| sf | 178 | 173 | 2.9 | -1.08 / 5.17 | 7.1 / 8.3 | 0.59 | -91 |
+| ff | 328 | 310 | 5.9 | 0.81 / 6.16 | 7.7 / 8.3 | 0.87 | -243 |
+| fs | 270 | 242 | 11.6 | 0.49 / 6.75 | 6.0 / 6.7 | 1.44 | -192 |
 
 ## Minimum supply
 
-From `make vmin` (doc/vmin.md names its run): each fixed-seed mismatch sample of the whole circuit, with the extracted column, writes and reads a word at falling supplies.
+From `make vmin` (doc/vmin.md names its run, which may be of an earlier circuit): each fixed-seed mismatch sample of the whole circuit, with the extracted column, writes and reads a word at falling supplies. The sense and write margins of each mismatch sample at ss and sf, -40 and 105 C, 1.62 and 1.52 V are in doc/margin.md (`make margin`).
 
 | Corner | Temperature (C) | Lowest passing supply of the worst sample (V) | Of the best sample (V) |
 |---|---:|---:|---:|
@@ -123,7 +139,7 @@ Read butterfly of the schematic cell at tt and fs, 1.62 V, without mismatch (`ma
 
 ![offset](datasheet_offset.png)
 
-Offset of the sense amplifier on the extracted column, 40 seeds at each corner (offset bench of the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores).
+Offset of the sense amplifier on the extracted column, 40 seeds at each corner (offset bench of the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores).
 
 ![minimum supply](datasheet_vmin.png)
 
@@ -147,4 +163,4 @@ The macro has no feedback amplifier and no self-biased block. The sense amplifie
 
 ## Run
 
-Written by `make datasheet` (scripts/datasheet.py) on 2026-12-25 from the sign-off run of .ci/run on a clean clone of commit bf32db7 with an empty HOME, 2 cores. The drawn column's own sign-off (/tmp/clean2/build/signoff/column) ended PASS, and the macro's (/tmp/clean2/build/signoff/sram128x8) ended OPEN.
+Written by scripts/datasheet.py, the script of `make datasheet`, on 2026-12-25 from the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores. The drawn column's own sign-off ended PASS, and the macro's ended OPEN. The setup and hold searches ran with `simulate_timing and simulate_search of scripts/datasheet.py, run on their own` at commit 79c4a84 on 2026-12-25.
