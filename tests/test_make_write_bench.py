@@ -124,35 +124,21 @@ def test_output_straight_from_a_latch_fails():
         sliced(controller=straight, outputs=["wl_en", "en_latched"])
 
 
-def test_pin_missing_from_liberty_fails():
-    with pytest.raises(BenchError, match="and2_0.B is not in the Liberty file"):
-        sliced(liberty=LIBERTY.replace('pin ("B") {\n            capacitance : 0.0015000000;', 'pin ("C") {\n            capacitance : 0.0015000000;', 1))
-
-
-def test_supply_pin_off_its_rail_fails():
-    with pytest.raises(BenchError, match="VGND is not on vss"):
-        sliced(controller=CONTROLLER.replace("xn2 clk vss vss", "xn2 clk clk vss"))
-
-
-def test_wrong_pin_count_fails():
-    with pytest.raises(BenchError, match="nets for the"):
-        sliced(controller=CONTROLLER.replace("xn2 clk vss", "xn2 clk clk vss"))
-
-
-def test_unterminated_subcircuit_fails():
-    with pytest.raises(BenchError, match="no complete subcircuit"):
-        sliced(controller=CONTROLLER.replace(".ends controller", ""))
-
-
-def test_cell_missing_from_liberty_fails():
-    with pytest.raises(BenchError, match="nor2_1 is not in the Liberty file"):
-        sliced(liberty=LIBERTY.replace("sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2_4"))
-
-
-def test_input_pin_without_capacitance_fails():
-    garbled = LIBERTY.replace("capacitance : 0.0017500000;", "")
-    with pytest.raises(BenchError, match="GATE_N"):
-        sliced(liberty=garbled)
+# the first pin B only; every other edit applies wherever the text stands
+@pytest.mark.parametrize("file, old, new, count, match", [
+    ("liberty", 'pin ("B") {\n            capacitance : 0.0015000000;', 'pin ("C") {\n            capacitance : 0.0015000000;', 1,
+     "and2_0.B is not in the Liberty file"),
+    ("controller", "xn2 clk vss vss", "xn2 clk clk vss", -1, "VGND is not on vss"),
+    ("controller", "xn2 clk vss", "xn2 clk clk vss", -1, "nets for the"),
+    ("controller", ".ends controller", "", -1, "no complete subcircuit"),
+    ("liberty", "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__nor2_4", -1, "nor2_1 is not in the Liberty file"),
+    ("liberty", "capacitance : 0.0017500000;", "", -1, "GATE_N"),
+])
+def test_garbled_input_fails(file, old, new, count, match):
+    text = {"controller": CONTROLLER, "liberty": LIBERTY}[file]
+    assert old in text
+    with pytest.raises(BenchError, match=match):
+        sliced(**{file: text.replace(old, new, count)})
 
 
 def test_committed_bench_is_the_generator_output():
