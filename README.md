@@ -28,7 +28,7 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 ## Results
 
-Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`): commit 792c615 on 2 cores, and commit b33841e on 8 cores, whose circuits and benches are the same but for the model bench's reading of ngspice warnings, and whose figures are the same. The model bench at fs is from the 8-core run, since the 2-core run stopped it on an operating-point warning that gmin stepping had already solved (see the design notes). In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
+Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`): commit b33841e on 8 cores and commit 8cbeef3 on 2 cores, whose circuits and benches are the same and whose figures agree to the digits given. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages (and Icarus Verilog from Debian's packages where it is missing), builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit b33841e took 23 minutes 10 seconds on 8 cores with no other simulation running, and 126 core-minutes (user and system time): the column's sign-off checks 1.2 minutes, the whole circuit's spec check 13.5 minutes and its planted faults 8.0 minutes. Commit ded40e2, which adds the datasheet from that run, took 22 minutes 21 seconds on 8 cores and 124 core-minutes, also green. Commit 792c615, which differs from it only in the model bench's reading of ngspice warnings and in documents, took 68 minutes 42 seconds on 2 cores (`taskset -c 0,1`) and 120 core-minutes; the last runs of `make margin` (to its 14th minute), the timing runs and setup and hold searches of `make datasheet` (its 3rd to 36th minute) and `make crossings` (its 20th to 28th minute) ran on the other six cores. That run ended SIGNOFF FAIL, because the model bench voided its run at fs on a solved operating point (design notes); the 8-core run of the fixed bench passed. Every bench's `minutes` is at least three times its longest run inside these two runs (macro 8.9 minutes against 60, model 4.0 against 25, pattern 5.3 against 30, controller flow 1.0 against 10, cocotb testbench 0.1 against 3, offset 0.13 against 3, write 0.22 and the other decks at most 1.4 against the default of 30).
+Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit b33841e took 23 minutes 10 seconds on 8 cores with no other simulation running, and 126 core-minutes (user and system time): the column's sign-off checks 1.2 minutes, the whole circuit's spec check 13.5 minutes and its planted faults 8.0 minutes. Commit ded40e2, which adds the datasheet from that run, took 22 minutes 21 seconds on 8 cores and 124 core-minutes, also green. Commit 8cbeef3, the head of that work, took 61 minutes 32 seconds on 2 cores (`taskset -c 0,1`) with nothing else running on the machine, and 110 core-minutes (6,575 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 45.3 minutes and its planted faults 12.3 minutes. Every bench's `minutes` is at least three times its longest run inside these runs (macro 8.9 minutes on 8 cores and 7.5 on 2 against 60, model 4.0 and 3.5 against 25, pattern 5.3 and 5.1 against 30, controller flow 1.0 and 0.9 against 10, cocotb testbench 0.1 against 3, offset 0.13 and 0.07 against 3, write 0.22 and 0.17 and the other decks at most 1.4 against the default of 30).
 
 ## Documents
 
