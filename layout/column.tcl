@@ -71,62 +71,7 @@ proc place {name x y} {
     getcell $name child [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] parent [format %.3fum $x] [format %.3fum $y]
 }
 
-# bitcell, 7.43 x 1.96 um; storage nodes on li, wordline and ground on met1, bitlines and supply on met2
-set cell_w 7.43
-set cell_h 1.96
-proc bitcell {} {
-    global size cell_w cell_h
-    set y0 0.98
-    lassign $size(pass_gate) wg lg
-    lassign $size(pull_down) wd ld
-    lassign $size(pull_up) wu lu
-    device pass_gate_l nfet $wg $lg 1 botc 0 viadrn 100 viagate 100
-    device pass_gate_r nfet $wg $lg 1 botc 0 viasrc 100 viagate 100
-    device pull_down_l nfet $wd $ld 1 topc 0
-    device pull_down_r nfet $wd $ld 1 botc 0
-    device pull_up_l pfet $wu $lu 1 topc 0 viasrc 100
-    device pull_up_r pfet $wu $lu 1 botc 0 viadrn 100
-    load bitcell -silent
-    place pass_gate_l 0.725 $y0
-    place pull_down_l 1.81 $y0
-    place pull_up_l 3.135 $y0
-    place pull_up_r 4.295 $y0
-    place pull_down_r 5.62 $y0
-    place pass_gate_r 6.705 $y0
-
-    # storage nodes: q across the top, qb across the bottom
-    foreach {x1 y1 x2 y2} {
-        0.935 -0.085 1.675 0.085   1.505 0.40 1.675 0.78   1.505 0.61 5.785 0.78
-        2.755 0.20 2.925 0.78      4.13 0.445 4.46 0.70    5.755 -0.085 6.495 0.085
-        1.645 -0.78 5.925 -0.61    2.97 -0.70 3.30 -0.445  4.505 -0.70 4.675 -0.20
-        5.755 -0.70 5.925 -0.40
-    } {rect locali $x1 [expr {$y0 + $y1}] $x2 [expr {$y0 + $y2}]}
-
-    # wordline strap, contacted on both pass gates
-    rect metal1 0 [expr {$y0 + 0.37}] $cell_w [expr {$y0 + 0.60}]
-
-    # ground rail and the two vertical ground lines
-    rect metal1 0 0 $cell_w 0.30
-    foreach x {2.03 5.40} {
-        rect viali [expr {$x - 0.085}] [expr {$y0 - 0.285}] [expr {$x + 0.085}] [expr {$y0 - 0.115}]
-        rect metal1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] [expr {$y0 - 0.055}]
-        rect via1 [expr {$x - 0.13}] 0.03 [expr {$x + 0.13}] 0.29
-        rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $cell_h
-    }
-
-    # array supply
-    rect metal1 3.315 [expr {$y0 - 0.21}] 4.115 [expr {$y0 + 0.21}]
-    via1 3.715 $y0
-    rect metal2 3.585 0 3.845 $cell_h
-    rect nwell 2.515 0 4.915 $cell_h
-
-    # bitlines
-    foreach x {0.43 7.0} {
-        via1 $x $y0
-        rect metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $cell_h
-    }
-    save bitcell
-}
+source [file join [file dirname [info script]] bitcell.tcl]
 
 # substrate and well taps
 proc tap {type x y} {
@@ -136,24 +81,6 @@ proc tap {type x y} {
     rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
     rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
     rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-}
-
-# tap row below, between and above the two halves of the array, 0.9 um; it keeps every device within the 15 um latch-up distance
-set tap_h 0.9
-proc array_tap {} {
-    global cell_w tap_h
-    load array_tap -silent
-    foreach x {2.03 5.40} {
-        tap p $x 0.45
-        via1 $x 0.45
-        rect metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $tap_h
-    }
-    rect nwell 2.515 0 4.915 $tap_h
-    tap n 3.715 0.45
-    via1 3.715 0.45
-    rect metal2 3.585 0 3.845 $tap_h
-    foreach x {0.43 7.0} {rect metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $tap_h}
-    save array_tap
 }
 
 # periphery: rows of generated devices between channels of met2 tracks; met1 stubs
@@ -291,19 +218,31 @@ proc tracks {} {
     }
 }
 
-# array: tap row, 16 cells, tap row
-bitcell
-array_tap
+# array: mirrored pairs, a p tap row in the bitline edge after the fourth and twelfth cells
 set top column
 load $top -silent
-box values 0 0 0 0
-getcell array_tap child 0 0 parent 0 0
+set y 0
+set supply_edges {}
 for {set k 0} {$k < 16} {incr k} {
-    set y [expr {$tap_h * (1 + $k / 8) + $k * $cell_h}]
-    getcell bitcell child 0 0 parent 0 [format %.3fum $y]
-    port wl$k metal1 0.1 [expr {$y + 1.465}]
-    if {$k % 8 == 7} {getcell array_tap child 0 0 parent 0 [format %.3fum [expr {$y + $cell_h}]]}
+    bitcell $y [expr {$k % 2}]
+    set strap [expr {([lindex $wl_strap 0] + [lindex $wl_strap 1]) / 2}]
+    port wl$k metal1 0.1 [expr {$k % 2 ? $y + $cell_h - $strap : $y + $strap}]
+    set y [expr {$y + $cell_h}]
+    if {$k % 2 == 0} {lappend supply_edges $y}
+    if {$k == 3 || $k == 11} {
+        array_tap $y
+        set y [expr {$y + $tap_h}]
+    }
 }
+set array_top $y
+
+# the pairs' supply lines joined on met2 beside the column, as a strap column does in the array
+foreach y $supply_edges {
+    rect metal1 $cell_w [expr {$y - 0.115}] [expr {$cell_w + 0.45}] [expr {$y + 0.115}]
+    via1 [expr {$cell_w + 0.27}] $y
+}
+set vdd_strap_x [expr {$cell_w + 0.27}]
+rect metal2 [expr {$vdd_strap_x - 0.13}] [lindex $supply_edges 0] [expr {$vdd_strap_x + 0.13}] [lindex $supply_edges end]
 
 # precharge and mux leg on the array supply
 set c0 [channel {pre_b rsel_b}]

@@ -94,15 +94,13 @@ def per_cell(between, ports):
 
 
 def drawn_size(text):
-    """Cell pitch, wordline strap width and bitline width, in um, from the column's Magic script."""
-    values = dict(re.findall(r"(?m)^set (cell_w|cell_h) ([\d.]+)\s*$", text))
-    strap = re.findall(r"rect metal1 0 \[expr \{\$y0 \+ ([\d.]+)\}\] \$cell_w \[expr \{\$y0 \+ ([\d.]+)\}\]", text)
-    bitline = re.findall(r"foreach x \{[\d. ]+\} \{\s*via1 \$x \$y0\s*"
-                         r"rect metal2 \[expr \{\$x - ([\d.]+)\}\] 0 \[expr \{\$x \+ ([\d.]+)\}\] \$cell_h", text)
-    if len(values) != 2 or len(strap) != 1 or len(bitline) != 1:
-        raise WireLoadError("the column script does not show one cell size, one wordline strap and one bitline pair")
+    """Cell pitch, wordline strap width and bitline width, in um, from the cell's Magic script."""
+    values = dict(re.findall(r"(?m)^set (cell_w|cell_h|bl_wire_w) ([\d.]+)\s*$", text))
+    strap = re.findall(r"(?m)^set wl_strap \{([\d.]+) ([\d.]+)\}\s*$", text)
+    if len(values) != 3 or len(strap) != 1:
+        raise WireLoadError("the cell script does not set one cell size, one wordline strap and one bitline width")
     return {"cell_w": float(values["cell_w"]), "cell_h": float(values["cell_h"]),
-            "strap_w": float(strap[0][1]) - float(strap[0][0]), "bitline_w": float(bitline[0][0]) + float(bitline[0][1])}
+            "strap_w": float(strap[0][1]) - float(strap[0][0]), "bitline_w": float(values["bl_wire_w"])}
 
 
 def femto(value):
@@ -139,7 +137,7 @@ def text(loads, size, netlist, layout, run, tool):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="type the wire loads from the extracted column")
     parser.add_argument("netlist", help="the column from signoff extract")
-    parser.add_argument("--layout", default="layout/column.tcl")
+    parser.add_argument("--layout", default="layout/bitcell.tcl")
     parser.add_argument("--run", required=True, help="the command that wrote the netlist")
     parser.add_argument("--tool", required=True, help="the version of signoff that ran it")
     parser.add_argument("--output", required=True)

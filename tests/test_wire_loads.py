@@ -15,16 +15,11 @@ from model import netlist  # noqa: E402
 CASE = ROOT / "tests" / "cases" / "column_small.spice"
 
 LAYOUT = """
-set cell_w 7.43
-set cell_h 1.96
-proc bitcell {} {
-    rect metal1 0 [expr {$y0 + 0.37}] $cell_w [expr {$y0 + 0.60}]
-    rect metal1 0 0 $cell_w 0.30
-    foreach x {0.43 7.0} {
-        via1 $x $y0
-        rect metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] $cell_h
-    }
-}
+set cell_w 2.27
+set cell_h 3.22
+set bl_x 0.35
+set bl_wire_w 0.14
+set wl_strap {0.29 0.52}
 """
 
 
@@ -39,11 +34,11 @@ def test_known_answer():
 
 def test_drawn_size():
     size = wire_loads.drawn_size(LAYOUT)
-    assert size == pytest.approx({"cell_w": 7.43, "cell_h": 1.96, "strap_w": 0.23, "bitline_w": 0.14}, rel=1e-6, abs=0)
+    assert size == pytest.approx({"cell_w": 2.27, "cell_h": 3.22, "strap_w": 0.23, "bitline_w": 0.14}, rel=1e-6, abs=0)
 
 
 def test_written_file_reads_back(tmp_path):
-    layout = tmp_path / "column.tcl"
+    layout = tmp_path / "bitcell.tcl"
     layout.write_text(LAYOUT)
     output = tmp_path / "wire_loads.spice"
     assert wire_loads.main([str(CASE), "--layout", str(layout), "--run", "signoff extract x", "--tool", "signoff 0",
@@ -53,7 +48,7 @@ def test_written_file_reads_back(tmp_path):
     values = netlist.parameters(output)
     assert values["wl_wire_c"] == pytest.approx(1.3e-15, rel=1e-6, abs=0)
     assert values["bl_couple_c"] == pytest.approx(0.02e-15, rel=1e-6, abs=0)
-    assert values["wl_strap_l"] == pytest.approx(7.43, rel=1e-6, abs=0)
+    assert values["wl_strap_l"] == pytest.approx(2.27, rel=1e-6, abs=0)
     assert values["bl_neighbour_c"] > 0
     assert values["periphery_wire_c"] == pytest.approx(1.4e-15, rel=1e-6, abs=0)
 
@@ -73,7 +68,7 @@ def test_damaged_netlist_fails(damage):
 
 def test_missing_strap_fails():
     with pytest.raises(wire_loads.WireLoadError):
-        wire_loads.drawn_size(LAYOUT.replace("rect metal1 0 [expr", "rect metal1 0.1 [expr"))
+        wire_loads.drawn_size(LAYOUT.replace("set wl_strap", "set strap"))
 
 
 def test_unnamed_run_fails(tmp_path):
