@@ -122,11 +122,16 @@ proc reach {tracks net x {via 1}} {
     return $y
 }
 
+proc at {offset} {
+    expr {$::axis + $offset}
+}
+
 proc stub {x y1 y2} {
     rect metal1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
 }
 
-# one row: {kind size fingers x nets}, nets d0 g0 d1 g1 ... dn; "tie" shorts a dummy gate to its outer contact
+# one row: {kind size fingers offset nets}, the offset from the column axis and the nets d0 g0 d1 g1 ... dn;
+# "tie" shorts a dummy gate to its outer contact
 proc row {kind flip above next devices {taps {}}} {
     global size cursor row_y
     set gpc [expr {$kind eq "nfet" ? 0.275 : 0.32}]
@@ -152,7 +157,8 @@ proc row {kind flip above next devices {taps {}}} {
     set contacts [expr {$flip ? $above : $below}]
     set side [expr {$flip ? -1 : 1}]
     foreach device $devices {
-        lassign $device name fingers x nets
+        lassign $device name fingers offset nets
+        set x [at $offset]
         lassign $size($name) w l
         set w [expr {$w / $fingers}]
         set nf [expr {([llength $nets] - 1) / 2}]
@@ -178,14 +184,16 @@ proc row {kind flip above next devices {taps {}}} {
             }
         }
     }
-    foreach {x net} $taps {
+    foreach {offset net} $taps {
+        set x [at $offset]
         tap [expr {$kind eq "nfet" ? "p" : "n"}] $x $y0
         stub $x $y0 [reach [expr {[dict exists $contacts $net] ? $contacts : $gates}] $net $x]
     }
     return $below
 }
 
-proc spine {net x args} {
+proc spine {net offset args} {
+    set x [at $offset]
     set ys {}
     foreach place $args {
         set y [expr {[string is double $place] ? $place : [reach $place $net $x 0]}]
@@ -237,151 +245,226 @@ for {set k 0} {$k < 16} {incr k} {
 set array_top $y
 
 # the pairs' supply lines joined on met2 beside the column, as a strap column does in the array
+# it keeps 2 um from blb, since beside it the strap loaded blb 2 fF more than bl
+set vdd_strap_x [expr {$cell_w + 2.0}]
 foreach y $supply_edges {
-    rect metal1 $cell_w [expr {$y - 0.115}] [expr {$cell_w + 0.45}] [expr {$y + 0.115}]
-    via1 [expr {$cell_w + 0.27}] $y
+    rect metal1 $cell_w [expr {$y - 0.115}] [expr {$vdd_strap_x + 0.18}] [expr {$y + 0.115}]
+    via1 $vdd_strap_x $y
 }
-set vdd_strap_x [expr {$cell_w + 0.27}]
 rect metal2 [expr {$vdd_strap_x - 0.13}] [lindex $supply_edges 0] [expr {$vdd_strap_x + 0.13}] [lindex $supply_edges end]
 
-# precharge and mux leg on the array supply
-set c0 [channel {pre_b rsel_b}]
-set c1 [row pfet 0 $c0 {bl blb vdd_array rbl|rblb wbl|wblb} {
-    {mux_read 1 1.695 {rbl rsel_b bl}}
-    {precharge 1 2.705 {vdd_array pre_b bl}}
-    {precharge_eq 1 3.715 {bl pre_b blb}}
-    {precharge 1 4.725 {blb pre_b vdd_array}}
-    {mux_read 1 5.735 {blb rsel_b rblb}}
-} {0.85 vdd_array 6.58 vdd_array}]
-set b1 $row_y
-set c2 [row nfet 1 $c1 {wsel vss wen wd wbl wblb} {
-    {mux_write 1 1.695 {wbl wsel bl}}
-    {mux_write 1 5.735 {blb wsel wblb}}
-} {3.715 vss}]
+# periphery under the pitch: write legs, p tap, read legs and precharge, each a row of fingers
+# across the pitch whose gates hang from one poly comb, strapped on met1 as across the array
+set axis [expr {$cell_w / 2}]
+
+# contacts {x net}: the bitlines go up to met2, the others drop on li to a met1 line below the row
+proc legs {kind device fingers top diffusions contacts gates} {
+    global axis cell_w size
+    lassign $size($device) width length
+    set width [expr {$width / $fingers}]
+    set type [expr {$kind eq "nfet" ? "n" : "p"}]
+    set middle [expr {$top - $width / 2}]
+    set comb [expr {$top + 0.33}]
+    set line [expr {$middle - 0.42}]
+    foreach {x1 x2} $diffusions {
+        rect ${type}diffusion $x1 [expr {$top - $width}] $x2 $top
+    }
+    foreach x $gates {
+        rect polysilicon [expr {$x - $length / 2}] [expr {$top - $width - 0.13}] [expr {$x + $length / 2}] $comb
+    }
+    rect polysilicon [expr {[lindex $gates 0] - 0.075}] [expr {$comb - 0.075}] [expr {[lindex $gates end] + 0.075}] [expr {$comb + 0.075}]
+    rect polysilicon [expr {$axis - 0.165}] [expr {$comb - 0.135}] [expr {$axis + 0.165}] [expr {$comb + 0.135}]
+    rect pcontact [expr {$axis - 0.085}] [expr {$comb - 0.085}] [expr {$axis + 0.085}] [expr {$comb + 0.085}]
+    rect locali [expr {$axis - 0.085}] [expr {$comb - 0.165}] [expr {$axis + 0.085}] [expr {$comb + 0.165}]
+    rect viali [expr {$axis - 0.085}] [expr {$comb - 0.085}] [expr {$axis + 0.085}] [expr {$comb + 0.085}]
+    rect metal1 0 [expr {$comb - 0.115}] $cell_w [expr {$comb + 0.115}]
+    foreach {x net} $contacts {
+        rect ${type}dcontact [expr {$x - 0.085}] [expr {$middle - 0.085}] [expr {$x + 0.085}] [expr {$middle + 0.085}]
+        if {$net in {bl blb}} {
+            rect locali [expr {$x - 0.085}] [expr {$middle - 0.165}] [expr {$x + 0.085}] [expr {$middle + 0.165}]
+            rect viali [expr {$x - 0.085}] [expr {$middle - 0.085}] [expr {$x + 0.085}] [expr {$middle + 0.085}]
+            via1 $x $middle
+        } else {
+            rect locali [expr {$x - 0.085}] [expr {$line - 0.085}] [expr {$x + 0.085}] [expr {$middle + 0.165}]
+            rect viali [expr {$x - 0.085}] [expr {$line - 0.085}] [expr {$x + 0.085}] [expr {$line + 0.085}]
+        }
+    }
+    return [list $comb $middle $line]
+}
+
+# a read or write line from the row's contacts out to its spine
+proc side {y inner spine} {
+    set outer [expr {$spine < $inner ? $spine - 0.13 : $spine + 0.13}]
+    rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.115}] [expr {max($inner, $outer)}] [expr {$y + 0.115}]
+    via1 $spine $y
+}
+
+# two legs a side, mirrored about the axis, with the outer contacts on the pitch edges that
+# mirrored columns share in the array
+proc mirrored {left right} {
+    global cell_w
+    list 0 $left 0.44 bl 0.88 $left [expr {$cell_w - 0.88}] $right [expr {$cell_w - 0.44}] blb $cell_w $right
+}
+set legs_diffusions [list -0.135 1.015 [expr {$cell_w - 1.015}] [expr {$cell_w + 0.135}]]
+set legs_gates [list 0.22 0.66 [expr {$cell_w - 0.66}] [expr {$cell_w - 0.22}]]
+
+# write legs, low enough that their n implant clears the cell's by the 0.38 um implant spacing
+lassign [legs nfet mux_write 2 -0.77 $legs_diffusions [mirrored wbl wblb] $legs_gates] wsel_y - wbl_y
+side $wbl_y 1.025 [at -4.655]
+side $wbl_y [expr {$cell_w - 1.025}] [at 4.655]
+
+set ptap_y [expr {$wbl_y - 0.44}]
+tap p $axis $ptap_y
+via1 $axis $ptap_y
+
+# read legs
+lassign [legs pfet mux_read 2 [expr {$ptap_y - 1.0}] $legs_diffusions [mirrored rbl rblb] $legs_gates] rsel_y - rbl_y
+side $rbl_y 1.025 [at -4.015]
+side $rbl_y [expr {$cell_w - 1.025}] [at 4.015]
+
+# precharge and equaliser on one diffusion
+lassign [legs pfet precharge 1 [expr {$rbl_y - 0.77}] [list -0.135 [expr {$cell_w + 0.135}]] \
+    [list 0 vdd_array 0.44 bl [expr {$cell_w - 0.44}] blb $cell_w vdd_array] \
+    [list 0.22 $axis [expr {$cell_w - 0.22}]]] pre_y bottom_y vdd_y
+rect metal1 [at -2.715] [expr {$pre_y - 0.115}] 0 [expr {$pre_y + 0.115}]
+via1 [at -2.715] $pre_y
+
+# array supply: the strap, the precharge line and the n tap of the legs' well
+rect metal1 -0.145 [expr {$vdd_y - 0.115}] $vdd_strap_x [expr {$vdd_y + 0.115}]
+via1 $vdd_strap_x $vdd_y
+rect metal2 [expr {$vdd_strap_x - 0.13}] $vdd_y [expr {$vdd_strap_x + 0.13}] [lindex $supply_edges 0]
+set ntap_y [expr {$vdd_y - 0.35}]
+tap n $axis $ntap_y
+rect metal1 [expr {$axis - 0.115}] $ntap_y [expr {$axis + 0.115}] $vdd_y
+rect nwell -0.32 [expr {$ntap_y - 0.385}] [expr {$cell_w + 0.32}] [expr {$rsel_y + 0.2}]
+
+# bitlines down to their lowest legs, ground on to the periphery
+foreach x [list $bl_x $blb_x] {
+    rect metal2 [expr {$x - $bl_wire_w / 2}] $bottom_y [expr {$x + $bl_wire_w / 2}] 0
+}
+set cursor [expr {$vdd_y - 0.2}]
+set c1 [channel {vss wen wd wbl wblb}]
+reach $c1 vss $axis 0
+rect metal2 [expr {$axis - 0.13}] [dict get $c1 vss] [expr {$axis + 0.13}] 0
 
 # write driver
-set c3 [row pfet 0 $c2 {vdd_periph wbl|wblb wdb sbl|sblb vss} {
-    {wd_reset 1 1.695 {wbl wen vdd_periph}}
-    {wd_hold 1 2.705 {wbl wblb vdd_periph}}
-    {wd_inv_p 1 3.715 {wdb wd vdd_periph}}
-    {wd_hold 1 4.725 {vdd_periph wbl wblb}}
-    {wd_reset 1 5.735 {vdd_periph wen wblb}}
-} {0.85 vdd_periph 6.58 vdd_periph}]
+set c2 [row pfet 0 $c1 {vdd_periph wbl|wblb wdb sbl|sblb vss} {
+    {wd_reset 1 -2.02 {wbl wen vdd_periph}}
+    {wd_hold 1 -1.01 {wbl wblb vdd_periph}}
+    {wd_inv_p 1 0 {wdb wd vdd_periph}}
+    {wd_hold 1 1.01 {vdd_periph wbl wblb}}
+    {wd_reset 1 2.02 {vdd_periph wen wblb}}
+} {-2.865 vdd_periph 2.865 vdd_periph}]
 set w1 $row_y
-set c4 [row nfet 1 $c3 {wen wdb wd pre_b sae} {
-    {wd_stack 1 1.695 {wbl wen sbl}}
-    {wd_stack 1 2.705 {sbl wdb vss}}
-    {wd_inv_n 1 3.715 {wdb wd vss}}
-    {wd_stack 1 4.725 {vss wd sblb}}
-    {wd_stack 1 5.735 {sblb wen wblb}}
-} {0.85 vss 6.58 vss}]
+set c3 [row nfet 1 $c2 {wen wdb wd pre_b sae} {
+    {wd_stack 1 -2.02 {wbl wen sbl}}
+    {wd_stack 1 -1.01 {sbl wdb vss}}
+    {wd_inv_n 1 0 {wdb wd vss}}
+    {wd_stack 1 1.01 {vss wd sblb}}
+    {wd_stack 1 2.02 {sblb wen wblb}}
+} {-2.865 vss 2.865 vss}]
 
 # sense amplifier: resets and read-line precharge, then the latch pmos, interdigitated
-set c5 [row pfet 0 $c4 {rbl rblb vdd_periph dl|dr ol or} {
-    {sa_reset_in 1 0.685 {dl sae vdd_periph}}
-    {sa_reset_out 1 1.695 {ol sae vdd_periph}}
-    {sa_precharge 1 2.705 {vdd_periph pre_b rbl}}
-    {sa_eq 1 3.715 {rbl pre_b rblb}}
-    {sa_precharge 1 4.725 {rblb pre_b vdd_periph}}
-    {sa_reset_out 1 5.735 {vdd_periph sae or}}
-    {sa_reset_in 1 6.745 {vdd_periph sae dr}}
-} {-0.25 vdd_periph 7.68 vdd_periph}]
+set c4 [row pfet 0 $c3 {rbl rblb vdd_periph dl|dr ol or} {
+    {sa_reset_in 1 -3.03 {dl sae vdd_periph}}
+    {sa_reset_out 1 -2.02 {ol sae vdd_periph}}
+    {sa_precharge 1 -1.01 {vdd_periph pre_b rbl}}
+    {sa_eq 1 0 {rbl pre_b rblb}}
+    {sa_precharge 1 1.01 {rblb pre_b vdd_periph}}
+    {sa_reset_out 1 2.02 {vdd_periph sae or}}
+    {sa_reset_in 1 3.03 {vdd_periph sae dr}}
+} {-3.965 vdd_periph 3.965 vdd_periph}]
 set s1 $row_y
-set c6 [row pfet 0 $c5 {vdd_periph ol or qb q} {
-    {sa_latch_p 4 3.715 {vdd_periph tie vdd_periph or ol or vdd_periph ol or ol vdd_periph ol or ol vdd_periph or ol or vdd_periph tie vdd_periph}}
-} {-0.25 vdd_periph 7.68 vdd_periph}]
+set c5 [row pfet 0 $c4 {vdd_periph ol or qb q} {
+    {sa_latch_p 4 0 {vdd_periph tie vdd_periph or ol or vdd_periph ol or ol vdd_periph ol or ol vdd_periph or ol or vdd_periph tie vdd_periph}}
+} {-3.965 vdd_periph 3.965 vdd_periph}]
 
 # output latch and dout driver
-set c7 [row pfet 0 $c6 {vdd_periph q qb dout sq|sqb vss} {
-    {sr_set_p 1 1.695 {q ol vdd_periph}}
-    {sr_hold_p 1 2.705 {vdd_periph qb q}}
-    {dout_p 1 3.715 {vdd_periph qb dout}}
-    {sr_hold_p 1 4.725 {qb q vdd_periph}}
-    {sr_set_p 1 5.735 {vdd_periph or qb}}
-} {0.685 vdd_periph 6.745 vdd_periph}]
+set c6 [row pfet 0 $c5 {vdd_periph q qb dout sq|sqb vss} {
+    {sr_set_p 1 -2.02 {q ol vdd_periph}}
+    {sr_hold_p 1 -1.01 {vdd_periph qb q}}
+    {dout_p 1 0 {vdd_periph qb dout}}
+    {sr_hold_p 1 1.01 {qb q vdd_periph}}
+    {sr_set_p 1 2.02 {vdd_periph or qb}}
+} {-3.03 vdd_periph 3.03 vdd_periph}]
 set s8 $row_y
-set c8 [row nfet 1 $c7 {qb q ol or} {
-    {sr_stack 1 1.695 {vss ol sq}}
-    {sr_stack 1 2.705 {sq qb q}}
-    {dout_n 1 3.715 {vss qb dout}}
-    {sr_stack 1 4.725 {qb q sqb}}
-    {sr_stack 1 5.735 {sqb or vss}}
-} {0.685 vss 6.745 vss}]
+set c7 [row nfet 1 $c6 {qb q ol or} {
+    {sr_stack 1 -2.02 {vss ol sq}}
+    {sr_stack 1 -1.01 {sq qb q}}
+    {dout_n 1 0 {vss qb dout}}
+    {sr_stack 1 1.01 {qb q sqb}}
+    {sr_stack 1 2.02 {sqb or vss}}
+} {-3.03 vss 3.03 vss}]
 
 # latch nmos and input pair, each a cross quad over two rows; dummies at the ends
-set c9 [row nfet 0 $c8 {dl|dr ol|or} {
-    {sa_latch_n 4 2.545 {dl tie dl or ol or dl}}
-    {sa_latch_n 4 4.885 {dr ol or ol dr tie dr}}
+set c8 [row nfet 0 $c7 {dl|dr ol|or} {
+    {sa_latch_n 4 -1.17 {dl tie dl or ol or dl}}
+    {sa_latch_n 4 1.17 {dr ol or ol dr tie dr}}
 }]
-set c10 [row nfet 0 $c9 {dr dl ol or vss rbl|rblb} {
-    {sa_latch_n 4 2.545 {dr tie dr ol or ol dr}}
-    {sa_latch_n 4 4.885 {dl or ol or dl tie dl}}
+set c9 [row nfet 0 $c8 {dr dl ol or vss rbl|rblb} {
+    {sa_latch_n 4 -1.17 {dr tie dr ol or ol dr}}
+    {sa_latch_n 4 1.17 {dl or ol or dl tie dl}}
 }]
-set c11 [row nfet 0 $c10 {tail dl|dr vss rblb rbl} {
-    {sa_input 4 3.715 {tail tie tail rbl dl rbl tail rblb dr rblb tail tie tail}}
+set c10 [row nfet 0 $c9 {tail dl|dr vss rblb rbl} {
+    {sa_input 4 0 {tail tie tail rbl dl rbl tail rblb dr rblb tail tie tail}}
 }]
-set c12 [row nfet 0 $c11 {dl dr tail sae} {
-    {sa_input 4 3.715 {tail tie tail rblb dr rblb tail rbl dl rbl tail tie tail}}
+set c11 [row nfet 0 $c10 {dl dr tail sae} {
+    {sa_input 4 0 {tail tie tail rblb dr rblb tail rbl dl rbl tail tie tail}}
 }]
-set c13 [row nfet 0 $c12 {tail vss} {
-    {sa_tail 2 3.21 {vss sae tail}}
-    {sa_tail 2 4.22 {tail sae vss}}
-} {2.2 vss 5.23 vss}]
+set c12 [row nfet 0 $c11 {tail vss} {
+    {sa_tail 2 -0.505 {vss sae tail}}
+    {sa_tail 2 0.505 {tail sae vss}}
+} {-1.515 vss 1.515 vss}]
 
 # wells of the periphery
-rect nwell 0.46 [expr {$b1 - [lindex $size(mux_read) 0] / 2 - 0.3}] 6.97 0
-rect nwell 0.46 [expr {$w1 - [lindex $size(wd_inv_p) 0] / 2 - 0.3}] 6.97 [expr {$w1 + [lindex $size(wd_inv_p) 0] / 2 + 0.8}]
-rect nwell -0.64 [expr {$s8 - [lindex $size(dout_p) 0] / 2 - 0.3}] 8.07 [expr {$s1 + [lindex $size(sa_precharge) 0] / 2 + 0.8}]
+rect nwell [at -3.255] [expr {$w1 - [lindex $size(wd_inv_p) 0] / 2 - 0.3}] [at 3.255] [expr {$w1 + [lindex $size(wd_inv_p) 0] / 2 + 0.8}]
+rect nwell [at -4.355] [expr {$s8 - [lindex $size(dout_p) 0] / 2 - 0.3}] [at 4.355] [expr {$s1 + [lindex $size(sa_precharge) 0] / 2 + 0.8}]
 
-# bitlines down to their tracks, spines
-rect metal2 0.36 [reach $c1 bl 0.43] 0.50 0
-rect metal2 6.93 [reach $c1 blb 7.0] 7.07 0
-spine vdd_array 3.715 0.18 $c1
-spine vss 2.03 0.18 $c2
-spine vss 5.40 0.18 $c2
-spine pre_b 1.0 $c0 $c4
-spine wd 4.3 $c2 $c4
-spine wen 6.4 $c2 $c4
-spine wdb 3.1 $c3 $c4
+# spines
+spine pre_b -2.715 $pre_y $c3
+spine wd 0.585 $c1 $c3
+spine wen 2.685 $c1 $c3
+spine wdb -0.615 $c2 $c3
 
 # sense amplifier spines mirrored about the column axis, sae on the axis; the two supplies
 # flank dl and dr alike, vss tracks shield the read lines from ol and or, and ol and or
 # run the same length where they share a channel
-foreach tracks {c10 c11} {reach [set $tracks] vss 7.9 0}
-foreach tracks {c5 c6} {
-    reach [set $tracks] ol 7.09 0
-    reach [set $tracks] or 0.34 0
+foreach tracks {c9 c10} {reach [set $tracks] vss [at 4.185] 0}
+foreach tracks {c4 c5} {
+    reach [set $tracks] ol [at 3.375] 0
+    reach [set $tracks] or [at -3.375] 0
 }
-spine vss -2.86 $c2 $c3 $c7 $c10 $c11 $c13
-spine dl -2.22 $c5 $c9 $c10 $c11 $c12
-spine wbl -0.94 $c1 $c2 $c3
-spine rbl -0.3 $c1 $c5 $c10 $c11
-spine ol 0.34 $c5 $c6 $c8 $c9 $c10
-spine tail 0.34 $c11 $c12 $c13
-spine sae 3.715 $c4 $c12
-spine q 4.83 $c6 $c7 $c8
-spine qb 2.6 $c6 $c7 $c8
-spine tail 7.09 $c11 $c12 $c13
-spine or 7.09 $c5 $c6 $c8 $c9 $c10
-spine rblb 7.73 $c1 $c5 $c10 $c11
-spine wblb 8.37 $c1 $c2 $c3
-spine dr 9.65 $c5 $c9 $c10 $c11 $c12
-spine vdd_periph 10.29 $c3 $c5 $c6 $c7
-rect metal3 10.12 [expr {[dict get $c13 vss] - 0.165}] 10.46 [dict get $c7 vdd_periph]
+spine vss -6.575 $c1 $c2 $c6 $c9 $c10 $c12
+spine dl -5.935 $c4 $c8 $c9 $c10 $c11
+spine wbl -4.655 $wbl_y $c1 $c2
+spine rbl -4.015 $rbl_y $c4 $c9 $c10
+spine ol -3.375 $c4 $c5 $c7 $c8 $c9
+spine tail -3.375 $c10 $c11 $c12
+spine sae 0 $c3 $c11
+spine q 1.115 $c5 $c6 $c7
+spine qb -1.115 $c5 $c6 $c7
+spine tail 3.375 $c10 $c11 $c12
+spine or 3.375 $c4 $c5 $c7 $c8 $c9
+spine rblb 4.015 $rbl_y $c4 $c9 $c10
+spine wblb 4.655 $wbl_y $c1 $c2
+spine dr 5.935 $c4 $c8 $c9 $c10 $c11
+spine vdd_periph 6.575 $c2 $c4 $c5 $c6
+rect metal3 [at 6.405] [expr {[dict get $c12 vss] - 0.165}] [at 6.745] [dict get $c6 vdd_periph]
 tracks
 
 # ports
-port bl metal2 0.43 0.5
-port blb metal2 7.0 0.5
-port vdd_array metal3 3.715 0.18
-port pre_b metal3 1.0 [dict get $c0 pre_b]
-port rsel_b metal2 1.695 [dict get $c0 rsel_b]
-port wsel metal2 1.695 [dict get $c2 wsel]
-foreach {net x tracks} {wbl -0.94 c1 wblb 8.37 c1 rbl -0.3 c1 rblb 7.73 c1 wd 4.3 c2 wen 6.4 c2 sae 3.715 c4
-                         vss -2.86 c2 vdd_periph 10.29 c3} {
-    port $net metal3 $x [dict get [set $tracks] $net]
+port bl metal2 $bl_x [expr {$cell_h / 2}]
+port blb metal2 $blb_x [expr {$cell_h / 2}]
+port vdd_array metal2 $vdd_strap_x $vdd_y
+port pre_b metal1 $axis $pre_y
+port rsel_b metal1 $axis $rsel_y
+port wsel metal1 $axis $wsel_y
+foreach {net offset y} [list wbl -4.655 $wbl_y wblb 4.655 $wbl_y rbl -4.015 $rbl_y rblb 4.015 $rbl_y \
+                            wd 0.585 [dict get $c1 wd] wen 2.685 [dict get $c1 wen] sae 0 [dict get $c3 sae] \
+                            vss -6.575 [dict get $c1 vss] vdd_periph 6.575 [dict get $c2 vdd_periph]] {
+    port $net metal3 [at $offset] $y
 }
-port dout metal2 3.935 [dict get $c7 dout]
+port dout metal2 [at 0.22] [dict get $c6 dout]
 
 save column
 gds write column.gds
