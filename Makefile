@@ -46,6 +46,8 @@ include layout/Makefile
 # picture of the drawn column for the README, with KLayout's Python
 layout_png: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/column.gds --output doc/column_layout.png --height 1200
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/column.gds --output doc/bitcell_layout.png --height 700 \
+		--window -0.5 -0.4 2.9 6.9
 
 # wire loads per cell pitch from the extracted column
 EXTRACT := signoff extract signoff/column.toml column --out build/wire_loads/extract

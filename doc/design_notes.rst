@@ -136,3 +136,14 @@ Offset measured outside the read's conditions
 
 Model bench voided by a solved operating point
    In the 2-core CI run of commit 792c615 the model bench's whole-circuit deck at fs printed a singular-matrix warning on xsram.rblb7 at its operating point, which dynamic gmin stepping then solved, and ran to its end with every measure found. The bench voided every run whose log named a singular matrix, so the model_split_agreement row had no value at fs and the run failed. A singular matrix now voids a run only where no gmin or source stepping completes after it; an error, an abort or a timestep too small still void it (``tests/test_model_deck.py``). The same deck gives 11.6 % at fs (``signoff sim signoff/sram128x8.toml model --corner fs``).
+
+The failures below were met while the cell was redrawn at the array's pitch and the power row was worked on. Runs named ``column`` are ``signoff run signoff/column.toml``, and ``macro`` is ``signoff sim signoff/sram128x8.toml macro --corner C`` on the whole circuit with the extracted column 63 and the wire loads typed from it.
+
+Butted well tap beside the pull-ups
+   The first compact cell placed its n-well tap between the two pull-up gates, butted against the pull-up diffusion, so that the supply contact and the tap shared one place. Magic's full rules refused it twice: a pFET must keep 0.27 um from any n diffusion (diff/tap.3), and the p diffusion beside a butted junction 0.125 um (nsd.5b). Meeting both there would have made the cell 0.15 um taller. The taps now sit on the cell's two x edges at the pair's supply edge, where the next columns of an array share them, and the cell stayed at 2.32 by 3.22 um.
+
+Supply strap beside blb
+   The met2 strap that joins the pairs' supply lines in the drawn column first ran 0.35 um from blb along the whole array, and the extraction gave blb 11.0 fF of wiring against 9.0 fF on bl. The strap now runs 2 um away, and the two bitlines carry 9.04 and 8.97 fF (``signoff extract signoff/column.toml column``, commit 98d505c). In an array the strap column would sit beside the last column, where the pair must stay matched as well.
+
+Power attempt 6
+   With the cell at 2.32 um a wordline carries 0.64 fF of wire per cell against 1.80 fF, and the select, precharge and enable lines 0.99 fF per pitch against 1.44 fF (wire loads typed from the column's extraction). The periphery lines gained less than the cell's width suggests, since each runs across the pitch as a poly comb under a met1 strap. The whole circuit gives 0.807 mW against 0.839 mW (macro, tt, commit 98d505c): a read takes 8.70 pJ and a write 7.45 pJ. The decoder and the controller lost 0.30 and 0.32 pJ a read and 0.24 and 0.23 pJ a write, but the array gained 0.48 pJ a read. The lighter wordline reaches the far cells sooner while the pulse still ends a fixed number of gates after the replica bitline trips, so the split at sae grew from 202 to 325 mV at tt and from 160 to 246 mV at ss (macro, tt and ss). The waveforms at tt show where the rest goes. In a read the half-selected bitlines fall about 1.1 V in a wordline pulse of about 0.3 ns, three times the selected column's 0.36 V, whose bitline carries the read line, and the sense amplifier's kickback then draws the selected bitline and both read lines about 0.4 V further down. In a write the half-selected bitlines fall to ground, while the far cell has flipped 0.25 ns before the wordline falls.

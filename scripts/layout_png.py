@@ -11,6 +11,8 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--output", required=True)
     parser.add_argument("--height", type=int, default=1400)
+    parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"),
+                        help="a part of the cell, in um, instead of the whole")
     args = parser.parse_args(argv)
 
     view = lay.LayoutView()
@@ -19,6 +21,9 @@ def main(argv=None):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     box = view.active_cellview().cell.dbbox()
+    if args.window:
+        import klayout.db as db
+        box = db.DBox(*args.window)
     width = max(200, int(args.height * box.width() / box.height()))
     view.zoom_box(box.enlarged(1, 1))
     view.save_image(args.output, width, args.height)
