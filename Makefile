@@ -4,11 +4,11 @@ ADDR ?= 0x7F
 DATA ?= 0xA5
 CORNERS := tt ss sf ff fs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GENERATED := spice/controller.spice spice/sram128x8.spice benches/macro.sp benches/pattern.sp benches/write.sp
+GENERATED := spice/controller.spice spice/sram128x8.spice spice/sram128x8_metered.spice benches/macro.sp benches/pattern.sp benches/write.sp
 
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl logic fit fits size mismatch netlist views read test signoff check check-corner crossings layout wire_loads layout_png vmin margin datasheet flow
+.PHONY: all rtl logic fit fits size mismatch netlist views read test signoff check check-corner crossings layout wire_loads layout_png vmin margin datasheet power flow
 
 all: rtl fits size layout wire_loads netlist
 
@@ -59,6 +59,7 @@ wire_loads: layout
 # whole circuit and its benches
 netlist:
 	$(PYTHON) scripts/make_sram.py --output build/netlist/sram128x8.spice
+	$(PYTHON) scripts/make_sram.py --metered --controller build/rtl/controller.spice --output build/netlist/sram128x8_metered.spice
 	$(PYTHON) scripts/make_bench.py macro --output build/netlist/macro.sp
 	$(PYTHON) scripts/make_bench.py pattern --output build/netlist/pattern.sp
 	$(PYTHON) scripts/make_write_bench.py --controller build/rtl/controller.spice --output build/netlist/write.sp
@@ -70,6 +71,7 @@ views: rtl wire_loads
 	$(MAKE) --no-print-directory netlist
 	cp build/rtl/controller.spice spice/controller.spice
 	cp build/netlist/sram128x8.spice spice/sram128x8.spice
+	cp build/netlist/sram128x8_metered.spice spice/sram128x8_metered.spice
 	cp build/netlist/macro.sp benches/macro.sp
 	cp build/netlist/pattern.sp benches/pattern.sp
 	cp build/netlist/write.sp benches/write.sp
@@ -98,6 +100,16 @@ DATASHEET_RUN ?= build/signoff/sram128x8
 datasheet: layout
 	@test -n "$(RUN)" || { echo "datasheet: set RUN to the words that name the sign-off run" >&2; exit 2; }
 	$(PYTHON) scripts/datasheet.py --run $(DATASHEET_RUN) --column-run $(dir $(DATASHEET_RUN))column --name "$(RUN)"
+
+# energy of every supply consumer from the macro bench at tt, into doc/power.md
+POWER := signoff sim signoff/sram128x8.toml macro --corner tt --out build/power/run
+
+# signoff sim exits 1 while a row is missed, as average_power is; power.py then reads the run itself
+power: layout
+	rm -rf build/power/run
+	mkdir -p build/power
+	$(POWER) > build/power/signoff.log || test $$? -eq 1
+	$(PYTHON) scripts/power.py build/power/run/spec/macro/tt --run "$(POWER)" --output doc/power.md
 
 # the controller through the kit's OpenROAD flow, in build/flow
 flow: rtl

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 
@@ -221,6 +221,7 @@ class Flat:
     joined: dict
     ports: list
     instances: dict
+    leaves: list = field(default_factory=list)
 
     def net(self, name):
         name = name.lower()
@@ -240,16 +241,19 @@ def _value(text, scope, where):
     return _evaluate(text, scope, where)
 
 
-def flatten(path, top, scope=None):
-    """Subcircuit top of a file flattened to its MOSFETs, logic gates and capacitors.
+def flatten(path, top, scope=None, leaves=()):
+    """Subcircuit top of a file, or of several files, flattened to its MOSFETs, logic gates and capacitors.
 
     A gate is an instance of a subcircuit with an output port y. Nets joined by a resistor
-    inside a subcircuit (a wordline strap section) count as one net."""
-    definitions = _definitions([path])
+    inside a subcircuit (a wordline strap section) count as one net. Instances of the subcircuits
+    named in leaves are kept whole, as (instance, subcircuit, {port: net})."""
+    paths = [path] if isinstance(path, (str, Path)) else list(path)
+    definitions = _definitions(paths)
     top = top.lower()
     if top not in definitions:
-        raise NetlistError(f"{Path(path).name}: no subcircuit {top}")
-    devices, gates, capacitors, joined, instances = [], [], [], {}, {}
+        raise NetlistError(f"{Path(paths[0]).name}: no subcircuit {top}")
+    leaves = {leaf.lower() for leaf in leaves}
+    devices, gates, capacitors, joined, instances, kept = [], [], [], {}, {}, []
 
     def root(net):
         while joined.get(net, net) != net:
@@ -291,6 +295,9 @@ def flatten(path, top, scope=None):
                 raise NetlistError(f"{where}: {len(plain) - 2} nets for the {len(ports)} ports of {child}")
             mapping = {port: local(net) for port, net in zip(ports, plain[1:-1])}
             instances[prefix + words[0].lower()] = child
+            if child in leaves:
+                kept.append((prefix + words[0].lower(), child, mapping))
+                continue
             scope_inner = _inner_scope(definitions, child, words, plain, inner, where)
             scope_inner = {**(scope or {}), **scope_inner}
             if "y" in ports:
@@ -308,7 +315,8 @@ def flatten(path, top, scope=None):
     for gate in gates:
         gate.inputs, gate.output = [root(net) for net in gate.inputs], root(gate.output)
     capacitors = [(root(first), root(second), value) for first, second, value in capacitors]
-    return Flat(devices, gates, capacitors, joined, definitions[top]["ports"], instances)
+    kept = [(name, child, {port: root(net) for port, net in mapping.items()}) for name, child, mapping in kept]
+    return Flat(devices, gates, capacitors, joined, definitions[top]["ports"], instances, kept)
 
 
 def flat_load(flat, net, fitted):

@@ -5,6 +5,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+from make_sram import CONSUMERS, READ_LINES  # noqa: E402
+
 PERIOD = 10e-9
 FIRST_EDGE = 5e-9
 SETUP = 1e-9
@@ -80,9 +83,11 @@ def waveform(levels, change_after=SETUP):
 
 
 def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/sram128x8.spice", view="extracted",
-         change_after=SETUP):
+         change_after=SETUP, consumers=False):
     """cycles: list of (op, address, data); op is 'idle', 'write' or 'read'. view: the drawn column's netlist.
-    change_after: when the inputs move, after the previous rising edge."""
+    change_after: when the inputs move, after the previous rising edge. consumers: also measure the energy of
+    each supply consumer and the swings of the bitlines and read lines, for which netlist must be the metered
+    whole circuit."""
     count = len(cycles)
     stop = edge(count - 1) + PERIOD
     lines = [title, f".include $ROOT/{netlist}", ""]
@@ -147,20 +152,27 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
     lines.append(f"bflip flip 0 v=v({cell_node(*far_cell, 'q', view)})-v({cell_node(*far_cell, 'qb', view)})")
 
     observed = [c for c in range(COLUMNS) if c // 8 in (0, BITS - 1)]
-    lines += ["", ".option klu", f".tran 20p {seconds(stop)}"]
+    # The meters' 0 V sources carry a few nA between edges, and the default 1 pA tolerance on branch
+    # currents took six times as many Newton iterations; 1 nA leaves the figures as they were.
+    options = ".option klu abstol=1e-9" if consumers else ".option klu"
+    lines += ["", options, f".tran 20p {seconds(stop)}"]
     saved = ["clk", "xsram.sae", "xsram.pre_b", "xsram.xdecoder.rbl_rep", f"xsram.rsel_b{top}", "sae_rise", "rl_cm", "rl_mean", "bl_high"]
     saved += [far[row] for row in rows] + [f"wl_rise{row}" for row in rows] + [f"q{i}" for i in range(8)]
     saved += [f"xsram.rbl{b}" for b in range(BITS)] + [f"xsram.rblb{b}" for b in range(BITS)]
     saved += [f"xsram.bl{c}" for c in observed] + [f"xsram.blb{c}" for c in observed]
     saved += [cell_node(row, column, "q", view) for row, column in sorted(memory)]
     saved += [f"decide{bit}" for bit in range(BITS)] + ["flip"]
-    lines.append(".save " + " ".join(f"v({node})" for node in saved)
-                 + " " + " ".join(f"i(vdd_{group})" for group in GROUPS))
+    currents = [f"vdd_{group}" for group in GROUPS]
+    if consumers:
+        currents += [f"v.xsram.vsupply_{consumer}" for group in GROUPS for consumer in CONSUMERS[group]]
+        currents += [f"v.xsram.vread_{line}" for line in READ_LINES]
+    lines.append(".save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(f"i({source})" for source in currents))
 
     lines += ["", "* checks"]
     errors, holds, accesses, splits, swings, words, drops, kicks, ends = [], [], [], [], [], [], [], [], []
     decisions, sense_margins, write_margins = [], [], []
     energies = {"read": [], "write": []}
+    metered = {"half_write": [], "selected_read": [], "selected_write": [], "read_lines_read": [], "read_lines_write": []}
     first_critical = None
     for cycle, (op, address, data) in enumerate(cycles):
         start, end = edge(cycle), edge(cycle) + PERIOD
@@ -180,6 +192,8 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
             for group in GROUPS:
                 lines.append(f".meas tran charge_{group}_{tag} integ i(vdd_{group}) from={seconds(start)} to={seconds(end)}")
             energies[op].append(tag)
+            if consumers:
+                lines += consumer_measures(tag, op, address, start, end, observed, metered)
         if op == "write":
             for (row, column), bit in zip(cells_of(address), range(BITS)):
                 if (row, column) not in memory:
@@ -281,6 +295,8 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
             lines.append(f".meas tran energy_{op}_pj param='{' + '.join(f'energy_{group}_{op}_pj' for group in GROUPS)}'")
         # alternating reads and writes, from the mean energy of each kind of cycle
         lines.append(f".meas tran power_mw param='1e-9*(energy_read_pj+energy_write_pj)/2/{PERIOD:g}'")
+        if consumers:
+            lines += consumer_figures(energies, metered)
     if first_critical is not None:
         delay = seconds(edge(first_critical) - 0.5e-9)
         clock = f"trig v(clk) val='vdd/2' td={delay} rise=1"
@@ -291,6 +307,80 @@ def deck(title, cycles, selected_rows, initial, dout_initial=0, netlist="spice/s
             lines.append(f".meas tran {name}_ns param='1e9*{name}_s'")
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def metered_consumers():
+    """Consumers as the macro bench reports them. The bitlines of the eight column addresses and of the drawn
+    column are taken together as the selected and the half-selected bitlines of each access, and the read
+    lines' share is taken out of the sense amplifiers' supply."""
+    array = ["bitlines_selected", "bitlines_half"] + [name for name in CONSUMERS["array"]
+                                                       if not name.startswith(("bitlines", f"column{CRITICAL_COLUMN}"))]
+    periph = ["write_drivers", "read_lines", "sense_amplifiers"] + [name for name in CONSUMERS["periph"]
+                                                                    if name not in ("write_drivers", "sense_amplifiers")]
+    return {"array": array, "periph": periph} | {group: CONSUMERS[group] for group in GROUPS if group not in ("array", "periph")}
+
+
+def consumer_measures(tag, op, address, start, end, observed, metered):
+    """Charge of each consumer in one access, and the swings of the observed bitlines and of the read lines."""
+    lines = []
+    energy_window = f"from={seconds(start)} to={seconds(end)}"
+    window = f"from={seconds(start)} to={seconds(end - 0.2e-9)}"
+    for group in GROUPS:
+        for consumer in CONSUMERS[group]:
+            lines.append(f".meas tran charge_{consumer}_{tag} integ i(v.xsram.vsupply_{consumer}) {energy_window}")
+    column = address & 7
+    selected = [f"charge_bitlines{column}_{tag}"]
+    if column == CRITICAL_COLUMN % 8:
+        selected.append(f"charge_column{CRITICAL_COLUMN}_array_{tag}")
+    others = [f"charge_bitlines{other}_{tag}" for other in range(8) if other != column]
+    if column != CRITICAL_COLUMN % 8:
+        others.append(f"charge_column{CRITICAL_COLUMN}_array_{tag}")
+    lines.append(f".meas tran charge_bitlines_selected_{tag} param='{' + '.join(selected)}'")
+    lines.append(f".meas tran charge_bitlines_half_{tag} param='{' + '.join(others)}'")
+    for line in READ_LINES:
+        lines.append(f".meas tran charge_read_{line}_{tag} integ i(v.xsram.vread_{line}) {energy_window}")
+    lines.append(f".meas tran charge_read_lines_{tag} param='{' + '.join(f'charge_read_{line}_{tag}' for line in READ_LINES)}'")
+
+    # the reads' half-selected swing is measured with the checks
+    chosen = [c for c in observed if c % 8 == column]
+    measured = chosen + ([c for c in observed if c % 8 != column] if op == "write" else [])
+    for c in measured:
+        for side in ("bl", "blb"):
+            lines.append(f".meas tran low_{side}{c}_{tag} min v(xsram.{side}{c}) {window}")
+    if op == "write":
+        half = [c for c in observed if c % 8 != column]
+        terms = "+".join(f"(vdd-min(low_bl{c}_{tag},low_blb{c}_{tag}))" for c in half)
+        lines.append(f".meas tran swing_{tag} param='({terms})/{len(half)}'")
+        metered["half_write"].append(f"swing_{tag}")
+    terms = "+".join(f"(2*vdd-low_bl{c}_{tag}-low_blb{c}_{tag})" for c in chosen)
+    lines.append(f".meas tran selected_swing_{tag} param='({terms})/{len(chosen)}'")
+    metered[f"selected_{op}"].append(f"selected_swing_{tag}")
+
+    for bit in range(BITS):
+        for side in ("rbl", "rblb"):
+            lines.append(f".meas tran read_line_low_{side}{bit}_{tag} min v(xsram.{side}{bit}) {window}")
+    terms = "+".join(f"(vdd-read_line_low_{side}{bit}_{tag})" for bit in range(BITS) for side in ("rbl", "rblb"))
+    lines.append(f".meas tran read_line_swing_{tag} param='({terms})/{2 * BITS}'")
+    metered[f"read_lines_{op}"].append(f"read_line_swing_{tag}")
+    return lines
+
+
+def consumer_figures(energies, metered):
+    lines = []
+    for group, consumers in metered_consumers().items():
+        for consumer in consumers:
+            for op, tags in energies.items():
+                total = " + ".join(f"charge_{consumer}_{tag}" for tag in tags)
+                if consumer == "sense_amplifiers":
+                    total += " - " + " - ".join(f"charge_read_lines_{tag}" for tag in tags)
+                lines.append(f".meas tran energy_{consumer}_{op}_pj param='1e12*vdd*({total})/{len(tags)}'")
+    # swings in mV: half-selected bitline that falls, both lines of a selected column together, and a read line
+    names = {"half_write": "half_swing_write_mv", "selected_read": "selected_swing_read_mv",
+             "selected_write": "selected_swing_write_mv", "read_lines_read": "read_line_swing_read_mv",
+             "read_lines_write": "read_line_swing_write_mv"}
+    for key, name in names.items():
+        lines.append(f".meas tran {name} param='1e3*({' + '.join(metered[key])})/{len(metered[key])}'")
+    return lines
 
 
 def flip_margin(lines, tag, delay, wordline, value):
@@ -380,7 +470,7 @@ def main(argv=None):
         return 1
     if args.which == "macro":
         text = deck("sram128x8 macro: reads and writes of 0x7F, 0x7E, 0x6A and 0x7B at 100 MHz", MACRO, MACRO_ROWS,
-                    macro_initial(), view=args.column)
+                    macro_initial(), netlist="spice/sram128x8_metered.spice", view=args.column, consumers=True)
     elif args.which == "pattern":
         text = deck("sram128x8 pattern: words of row 15 and column 63 at 100 MHz", PATTERN, MACRO_ROWS, pattern_initial(),
                     view=args.column)

@@ -2,6 +2,7 @@
 """Types out the whole-circuit netlist of sram128x8 from the block files."""
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,30 @@ from model import netlist  # noqa: E402
 
 ROWS, COLUMNS, BITS = 16, 64, 8
 CRITICAL_COLUMN = 63
+
+# consumers of each supply group; in the metered whole circuit each is fed from its group's port
+# through its own 0 V source, vsupply_NAME, whose current the macro bench integrates
+CONSUMERS = {
+    "array": [f"bitlines{address}" for address in range(8)] + [f"column{CRITICAL_COLUMN}_array", "cells"],
+    "periph": ["write_drivers", "sense_amplifiers", f"column{CRITICAL_COLUMN}_periphery"],
+    "dec": ["predecoders", "wordlines", "replica_row", "replica_column", "tap_chain", "rsel_off", "sae"],
+    "ctrl": ["latches", "clock", "logic", "ra", "wl_en", "rd", "pre_b", "wsel", "rsel_b", "read_window", "wen", "wd"],
+}
+
+# the sense amplifiers of bits 0 to 6 reach their read lines through 0 V sources, vread_LINE, so that the
+# charge their precharge puts back on the lines can be told from the rest of their supply
+READ_LINES = [f"{side}{bit}" for bit in range(BITS) if bit != CRITICAL_COLUMN // 8 for side in ("rbl", "rblb")]
+
+# cards of the row decoder on vdd, by consumer
+DECODER_CONSUMERS = [
+    ("predecoders", r"xra\d|xpe_b|xpe|xp[ab]\d_b|xp[ab]\d"),
+    ("wordlines", r"xrow\d+"),
+    ("replica_row", r"xrep_b|xrep|xrs\d+"),
+    ("replica_column", r"xrpre|xrc\d+"),
+    ("tap_chain", r"xend|xts\d+|xtp\d+"),
+    ("rsel_off", r"xro_b|xro"),
+    ("sae", r"xsae_b|xsae"),
+]
 
 
 def bit_reversed(row):
@@ -36,7 +61,113 @@ def ladder(name, start, nodes, resistor, capacitance):
     return lines
 
 
-def generate(selected_rows, fitted, wires):
+def cards(text):
+    lines = []
+    for line in text.split("\n"):
+        line = line.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    """Head words and body cards of one subcircuit of a netlist."""
+    head, body = None, []
+    for card in cards(text):
+        words = card.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            head = words
+        elif head is not None and words[0].lower().startswith(".ends"):
+            return head, body
+        elif head is not None:
+            body.append(card)
+    raise netlist.NetlistError(f"no complete subcircuit {name}")
+
+
+def node_positions(words):
+    """Positions of the nets of an instance, resistor or capacitor card."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        return plain[1:-1]
+    if kind in "rc":
+        return [1, 2]
+    raise netlist.NetlistError(f"cannot meter the card {words[0]}")
+
+
+def metered(text, name, consumer_of, consumers):
+    """A copy of subcircuit name whose vdd is split by consumer: each card on vdd takes the supply
+    vdd_CONSUMER, and these supplies stand in the port list where vdd stood."""
+    head, body = subcircuit(text, name)
+    copied, found = [], set()
+    for card in body:
+        words = card.split()
+        positions = [index for index in node_positions(words) if words[index].lower() == "vdd"]
+        if positions:
+            consumer = consumer_of(words)
+            if consumer not in consumers:
+                raise netlist.NetlistError(f"{name}: {words[0]} is on vdd but belongs to no consumer")
+            found.add(consumer)
+            for index in positions:
+                words[index] = f"vdd_{consumer}"
+        copied.append(" ".join(words))
+    missing = [consumer for consumer in consumers if consumer not in found]
+    if missing:
+        raise netlist.NetlistError(f"{name}: no card feeds the consumer {missing[0]}")
+    ports = [word for word in head[2:] if "=" not in word]
+    if [port.lower() for port in ports].count("vdd") != 1:
+        raise netlist.NetlistError(f"{name}: no single vdd port")
+    supplies = [f"vdd_{consumer}" for consumer in consumers]
+    split = [word for port in head[2:] for word in (supplies if port.lower() == "vdd" else [port])]
+    return [f".subckt {name}_metered {' '.join(split)}"] + copied + [f".ends {name}_metered"]
+
+
+def by_name(table):
+    def consumer_of(words):
+        for consumer, pattern in table:
+            if re.fullmatch(pattern, words[0], re.I):
+                return consumer
+        return None
+    return consumer_of
+
+
+def controller_consumers(text):
+    """Consumer of each kit cell of the controller: the line it drives out of the controller, or else
+    latches, read-window gates, clock gates (on clk or a copy of it) or logic."""
+    head, body = subcircuit(text, "controller")
+    ports = {word for word in head[2:] if "=" not in word}
+    cells = []
+    for card in body:
+        words = card.split()
+        nets = [words[index] for index in node_positions(words)]
+        # the kit lists a cell's output pin last
+        signals = [net for net in nets if net not in ("vdd", "vss")]
+        if not signals:
+            raise netlist.NetlistError(f"controller: {words[0]} has no signal pin")
+        cells.append((words[0], signals[:-1], signals[-1], [word for word in words if "=" not in word][-1]))
+    clocks = {"clk"} | {output for _, inputs, output, _ in cells if inputs == ["clk"]}
+    consumers = {}
+    for name, inputs, output, cell in cells:
+        if output in ports:
+            consumers[name] = re.sub(r"\d+$", "", output)
+        elif re.match(r"sky130_fd_sc_hd__dl", cell):
+            consumers[name] = "latches"
+        elif output.startswith("read_"):
+            # read_window and read_clock, named so in the RTL
+            consumers[name] = "read_window"
+        elif clocks & set(inputs):
+            consumers[name] = "clock"
+        else:
+            consumers[name] = "logic"
+    return lambda words: consumers.get(words[0])
+
+
+def generate(selected_rows, fitted, wires, blocks=None):
+    """blocks: the text of the controller and row decoder netlists. With them the whole circuit is metered:
+    each consumer of a supply group takes its own supply through a 0 V source, and the controller and the
+    row decoder's top level are typed as copies whose cards on vdd are moved to their consumers' supplies."""
     cell = netlist.read(ROOT / "spice" / "bitcell.spice")
     c_cell_wl = netlist.net_load(cell, "wl", fitted)
     c_cell_bl = netlist.net_load(cell, "bl", fitted)
@@ -49,22 +180,45 @@ def generate(selected_rows, fitted, wires):
     ports = (["clk", "rst_n", "en", "we"] + [f"a{i}" for i in range(7)] + [f"d{i}" for i in range(8)]
              + [f"q{i}" for i in range(8)] + ["vdd_array", "vdd_periph", "vdd_dec", "vdd_ctrl", "vss"])
     rows = " and ".join(str(row) for row in sorted(selected_rows))
-    out = [f"* sram128x8 whole circuit, transistor rows {rows} and the drawn column {CRITICAL_COLUMN}",
-           "* generated by scripts/make_sram.py from the block files; do not edit",
-           ".include $ROOT/spice/controller.spice",
-           ".include $ROOT/spice/wire_loads.spice",
-           f".subckt sram128x8 {' '.join(ports)}"]
+    group_of = {consumer: group for group, consumers in CONSUMERS.items() for consumer in consumers}
+    if blocks is None:
+        supply = lambda consumer: f"vdd_{group_of[consumer]}"
+        out = [f"* sram128x8 whole circuit, transistor rows {rows} and the drawn column {CRITICAL_COLUMN}",
+               "* generated by scripts/make_sram.py from the block files; do not edit",
+               ".include $ROOT/spice/controller.spice",
+               ".include $ROOT/spice/wire_loads.spice",
+               f".subckt sram128x8 {' '.join(ports)}"]
+    else:
+        supply = lambda consumer: f"supply_{consumer}"
+        out = [f"* sram128x8 whole circuit, transistor rows {rows} and the drawn column {CRITICAL_COLUMN}, "
+               "each supply consumer metered",
+               "* generated by scripts/make_sram.py --metered from the block files; do not edit",
+               ".include $ROOT/spice/row_decoder.spice",
+               ".include $ROOT/spice/wire_loads.spice",
+               "* the controller and the row decoder's top level with each card on vdd moved to its consumer's supply;",
+               "* the decoder's inner subcircuits are those of its block file"]
+        out += metered(blocks["controller"], "controller", controller_consumers(blocks["controller"]), CONSUMERS["ctrl"])
+        out += metered(blocks["row_decoder"], "row_decoder", by_name(DECODER_CONSUMERS), CONSUMERS["dec"])
+        out.append(f".subckt sram128x8 {' '.join(ports)}")
+
+        # supply of each consumer through a 0 V source
+        for group, consumers in CONSUMERS.items():
+            for consumer in consumers:
+                out.append(f"vsupply_{consumer} vdd_{group} supply_{consumer} 0")
 
     # controller
     control = ([f"ra{i}" for i in range(4)] + ["wl_en", "rd", "pre_b"] + [f"wsel{i}" for i in range(8)]
                + [f"rsel_b{i}" for i in range(8)] + ["wen"] + [f"wd{i}" for i in range(8)])
+    feeds = ["vdd_ctrl"] if blocks is None else [supply(consumer) for consumer in CONSUMERS["ctrl"]]
     out.append(instance("xcontrol", ["clk", "rst_n", "en", "we"] + [f"a{i}" for i in range(7)]
-                        + [f"d{i}" for i in range(8)] + ["rsel_off"] + control + ["vdd_ctrl", "vss"], "controller"))
+                        + [f"d{i}" for i in range(8)] + ["rsel_off"] + control + feeds + ["vss"],
+                        "controller" if blocks is None else "controller_metered"))
 
     # row decoder; the logical row is bit-reversed onto the physical wordlines
     physical = [f"ra{3 - i}" for i in range(4)]
-    out.append(instance("xdecoder", physical + ["wl_en", "rd"] + [f"wl{r}" for r in range(ROWS)] + ["sae", "rsel_off", "vdd_dec", "vss"],
-                        "row_decoder"))
+    feeds = ["vdd_dec"] if blocks is None else [supply(consumer) for consumer in CONSUMERS["dec"]]
+    out.append(instance("xdecoder", physical + ["wl_en", "rd"] + [f"wl{r}" for r in range(ROWS)] + ["sae", "rsel_off"] + feeds
+                        + ["vss"], "row_decoder" if blocks is None else "row_decoder_metered"))
 
     # wordlines: the transistor rows as 64-section ladders, the others lumped up to the column at the far end.
     # Column 63's share of each wordline's capacitance is in its extraction, so only its strap resistance is added.
@@ -97,22 +251,27 @@ def generate(selected_rows, fitted, wires):
     for row in sorted(selected_rows):
         for column in range(COLUMNS):
             if column != CRITICAL_COLUMN:
-                out.append(instance(f"xcell{row}_{column}", [f"bl{column}", f"blb{column}", f"wl{row}_{column}", "vdd_array", "vss"],
-                                    "bitcell"))
+                out.append(instance(f"xcell{row}_{column}", [f"bl{column}", f"blb{column}", f"wl{row}_{column}",
+                                                             supply("cells"), "vss"], "bitcell"))
 
     # column periphery
     for column in range(COLUMNS):
         if column == CRITICAL_COLUMN:
             continue
         bit, address = divmod(column, 8)
-        out.append(instance(f"xprecharge{column}", [f"bl{column}", f"blb{column}", "pre_b", "vdd_array"], "precharge"))
+        out.append(instance(f"xprecharge{column}", [f"bl{column}", f"blb{column}", "pre_b", supply(f"bitlines{address}")],
+                            "precharge"))
         out.append(instance(f"xmux{column}", [f"bl{column}", f"blb{column}", f"wsel{address}", f"rsel_b{address}",
-                                              f"wbl{bit}", f"wblb{bit}", f"rbl{bit}", f"rblb{bit}", "vdd_array", "vss"],
-                            "column_mux"))
+                                              f"wbl{bit}", f"wblb{bit}", f"rbl{bit}", f"rblb{bit}", supply(f"bitlines{address}"),
+                                              "vss"], "column_mux"))
     for bit in range(BITS):
         if bit != critical_bit:
-            out.append(instance(f"xwrite{bit}", [f"wd{bit}", "wen", f"wbl{bit}", f"wblb{bit}", "vdd_periph", "vss"], "write_driver"))
-            out.append(instance(f"xsense{bit}", [f"rbl{bit}", f"rblb{bit}", "sae", "pre_b", f"q{bit}", "vdd_periph", "vss"], "sense_amp"))
+            out.append(instance(f"xwrite{bit}", [f"wd{bit}", "wen", f"wbl{bit}", f"wblb{bit}", supply("write_drivers"), "vss"],
+                                "write_driver"))
+            lines = [f"rbl{bit}", f"rblb{bit}"] if blocks is None else [f"rbl{bit}_sense", f"rblb{bit}_sense"]
+            out.append(instance(f"xsense{bit}", lines + ["sae", "pre_b", f"q{bit}", supply("sense_amplifiers"), "vss"], "sense_amp"))
+            if blocks is not None:
+                out += [f"vread_{line} {line}_sense {line} 0" for line in (f"rbl{bit}", f"rblb{bit}")]
         pitches = 7 if bit == critical_bit else 8
         for line in ("wbl", "wblb", "rbl", "rblb"):
             out.append(f"c{line}{bit} {line}{bit} vss {femto(pitches * line_c)}")
@@ -123,7 +282,8 @@ def generate(selected_rows, fitted, wires):
                         + [f"bl{CRITICAL_COLUMN}", f"blb{CRITICAL_COLUMN}", "pre_b", f"wsel{critical_address}",
                            f"rsel_b{critical_address}", f"wbl{critical_bit}", f"wblb{critical_bit}", f"rbl{critical_bit}",
                            f"rblb{critical_bit}", f"wd{critical_bit}", "wen", "sae", f"q{critical_bit}",
-                           "vdd_array", "vdd_periph", "vss"], "column"))
+                           supply(f"column{CRITICAL_COLUMN}_array"), supply(f"column{CRITICAL_COLUMN}_periphery"), "vss"],
+                        "column"))
 
     # select, precharge, enable and sense-enable lines across the array; column 63's pitch is in its extraction
     for line in ["pre_b", "wen", "sae"] + [f"wsel{i}" for i in range(8)] + [f"rsel_b{i}" for i in range(8)]:
@@ -142,7 +302,10 @@ def generate(selected_rows, fitted, wires):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="type out the whole-circuit netlist")
     parser.add_argument("--address", nargs="+", default=["0x7F", "0x6A"], help="the words whose rows are held as transistors")
-    parser.add_argument("--output", default=str(ROOT / "spice" / "sram128x8.spice"))
+    parser.add_argument("--metered", action="store_true", help="feed each supply consumer through its own 0 V source")
+    parser.add_argument("--controller", default=str(ROOT / "spice" / "controller.spice"),
+                        help="the controller's kit-cell netlist, of which the metered circuit types a copy")
+    parser.add_argument("--output")
     args = parser.parse_args(argv)
     rows = set()
     for text in args.address:
@@ -158,12 +321,17 @@ def main(argv=None):
     try:
         fitted = json.loads(params.read_text())["devices"]
         wires = netlist.parameters(ROOT / "spice" / "wire_loads.spice")
-        text = generate(rows, fitted, wires)
+        blocks = None
+        if args.metered:
+            blocks = {"controller": Path(args.controller).read_text(),
+                      "row_decoder": (ROOT / "spice" / "row_decoder.spice").read_text()}
+        text = generate(rows, fitted, wires, blocks)
     except (OSError, KeyError, netlist.NetlistError) as error:
         print(f"make_sram: {error}", file=sys.stderr)
         return 1
-    Path(args.output).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.output).write_text(text)
+    output = Path(args.output or ROOT / "spice" / ("sram128x8_metered.spice" if args.metered else "sram128x8.spice"))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
     return 0
 
 
