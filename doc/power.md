@@ -13,7 +13,7 @@ Beside each simulated figure stands C times swing times vdd from the netlist, fo
 | Command | `signoff sim signoff/sram128x8.toml macro --corner tt --out build/power/run` |
 | Folder | `build/power/run/spec/macro/tt` |
 | Corner | tt, 1.8 V, 27 C |
-| Commit | 8cbeef3 with uncommitted changes |
+| Commit | 2211223 |
 | Source | extracted column 63 in the whole circuit, the rest from schematics |
 
 ## Consumers
@@ -51,39 +51,39 @@ Beside each simulated figure stands C times swing times vdd from the netlist, fo
 
 | Consumer | Supply | Read (pJ) | Write (pJ) | Read, C·swing·vdd (pJ) | Write, C·swing·vdd (pJ) |
 |---|---|---:|---:|---:|---:|
-| Selected bitlines | vdd_array | 0.245 | 0.611 | 0.263 | 0.617 |
-| Half-selected bitlines | vdd_array | 1.382 | 2.912 | 1.391 | 2.945 |
-| Cells of rows 11 and 15 | vdd_array | 0.000 | 0.087 | not estimated | not estimated |
-| **vdd_array** | | **1.627** | **3.609** | | |
-| Write drivers of bits 0 to 6 | vdd_periph | 0.023 | 0.488 | 0.000 | 0.424 |
-| Read lines of bits 0 to 6 | vdd_periph | -0.047 | 0.000 | 0.514 | 0.004 |
-| Sense amplifiers of bits 0 to 6 | vdd_periph | 1.667 | 0.003 | 0.653 | 0.000 |
-| Bit 7 in the drawn column | vdd_periph | 0.444 | 0.089 | 0.365 | 0.075 |
-| **vdd_periph** | | **2.087** | **0.580** | | |
-| Predecoders | vdd_dec | 0.385 | 0.381 | 0.262 | 0.258 |
-| Wordlines and row drivers | vdd_dec | 0.684 | 0.787 | 0.789 | 0.788 |
-| Replica row | vdd_dec | 0.168 | 0.168 | 0.145 | 0.145 |
-| Replica column | vdd_dec | 0.085 | 0.083 | 0.063 | 0.063 |
-| Tap chain | vdd_dec | 0.246 | 0.247 | 0.179 | 0.179 |
-| rsel_off and its driver | vdd_dec | 0.210 | 0.001 | 0.170 | 0.000 |
-| sae and its driver | vdd_dec | 0.658 | -0.001 | 0.519 | 0.000 |
-| **vdd_dec** | | **2.435** | **1.665** | | |
+| Selected bitlines | vdd_array | 0.266 | 0.599 | 0.291 | 0.607 |
+| Half-selected bitlines | vdd_array | 1.839 | 3.004 | 1.849 | 3.032 |
+| Cells of rows 11 and 15 | vdd_array | 0.000 | 0.079 | not estimated | not estimated |
+| **vdd_array** | | **2.105** | **3.682** | | |
+| Write drivers of bits 0 to 6 | vdd_periph | 0.023 | 0.406 | 0.000 | 0.341 |
+| Read lines of bits 0 to 6 | vdd_periph | -0.005 | 0.000 | 0.531 | 0.003 |
+| Sense amplifiers of bits 0 to 6 | vdd_periph | 1.633 | 0.003 | 0.653 | 0.000 |
+| Bit 7 in the drawn column | vdd_periph | 0.447 | 0.079 | 0.370 | 0.065 |
+| **vdd_periph** | | **2.098** | **0.489** | | |
+| Predecoders | vdd_dec | 0.383 | 0.380 | 0.262 | 0.258 |
+| Wordlines and row drivers | vdd_dec | 0.532 | 0.579 | 0.563 | 0.562 |
+| Replica row | vdd_dec | 0.137 | 0.136 | 0.115 | 0.115 |
+| Replica column | vdd_dec | 0.084 | 0.082 | 0.063 | 0.063 |
+| Tap chain | vdd_dec | 0.245 | 0.245 | 0.179 | 0.179 |
+| rsel_off and its driver | vdd_dec | 0.185 | 0.001 | 0.147 | 0.000 |
+| sae and its driver | vdd_dec | 0.564 | -0.001 | 0.426 | 0.000 |
+| **vdd_dec** | | **2.130** | **1.422** | | |
 | Controller latches | vdd_ctrl | 0.284 | 0.212 | not estimated | not estimated |
 | Controller clock gates | vdd_ctrl | 0.046 | 0.111 | not estimated | not estimated |
 | Controller logic | vdd_ctrl | 0.101 | 0.087 | not estimated | not estimated |
-| ra lines and drivers | vdd_ctrl | 0.011 | 0.010 | 0.002 | 0.002 |
+| ra lines and drivers | vdd_ctrl | 0.010 | 0.010 | 0.002 | 0.002 |
 | wl_en and its driver | vdd_ctrl | 0.146 | 0.144 | 0.047 | 0.047 |
 | rd and its driver | vdd_ctrl | 0.000 | 0.025 | 0.000 | 0.020 |
-| pre_b and its clock buffer | vdd_ctrl | 0.711 | 0.718 | 0.607 | 0.607 |
-| wsel lines and drivers | vdd_ctrl | 0.247 | 0.184 | 0.227 | 0.097 |
-| rsel_b lines and drivers | vdd_ctrl | 0.388 | 0.000 | 0.363 | 0.000 |
-| Read-window gates | vdd_ctrl | 0.419 | -0.001 | 0.495 | 0.000 |
-| wen and its driver | vdd_ctrl | 0.000 | 0.537 | 0.000 | 0.419 |
-| wd lines and drivers | vdd_ctrl | 0.342 | 0.065 | 0.239 | 0.051 |
-| **vdd_ctrl** | | **2.694** | **2.093** | | |
-| **Total** | | **8.842** | **7.947** | | |
+| pre_b and its clock buffer | vdd_ctrl | 0.615 | 0.620 | 0.509 | 0.509 |
+| wsel lines and drivers | vdd_ctrl | 0.184 | 0.154 | 0.164 | 0.070 |
+| rsel_b lines and drivers | vdd_ctrl | 0.290 | 0.000 | 0.269 | 0.000 |
+| Read-window gates | vdd_ctrl | 0.418 | -0.001 | 0.495 | 0.000 |
+| wen and its driver | vdd_ctrl | 0.000 | 0.443 | 0.000 | 0.326 |
+| wd lines and drivers | vdd_ctrl | 0.270 | 0.050 | 0.169 | 0.036 |
+| **vdd_ctrl** | | **2.366** | **1.856** | | |
+| **Total** | | **8.700** | **7.449** | | |
 
-Read and write alternating at 100 MHz draw 0.839 mW (`power_mw` of the same run), against at most 0.6 mW in the specification.
+Read and write alternating at 100 MHz draw 0.807 mW (`power_mw` of the same run), against at most 0.6 mW in the specification.
 
 The read lines' figure is the net charge that their precharge draws over a cycle. By charge balance it equals what the lines pass to the bitlines through the read legs, because the charge that the input pair's kickback takes from a line comes back to it when the sense amplifier resets. The lines' dip therefore costs its energy in the sense amplifiers' row and the bitlines' rows, and a small negative figure means that the bitlines gave the read lines charge.
 
@@ -93,10 +93,10 @@ The controller's latches, clock gates and logic and the cells have no estimate, 
 
 | Lines | Read (mV) | Write (mV) |
 |---|---:|---:|
-| Half-selected bitline that falls | 798 | 1691 |
-| Both bitlines of a selected column together | 1057 | 2479 |
-| Read line | 593 | 5 |
+| Half-selected bitline that falls | 1066 | 1748 |
+| Both bitlines of a selected column together | 1176 | 2452 |
+| Read line | 685 | 4 |
 
 ## Where the next picojoule is
 
-A read and a write together take 16.79 pJ. At most 0.6 mW allows 12.00 pJ, so 4.79 pJ must go. The largest consumer is the half-selected bitlines, with 4.29 pJ of a read and a write together (26 % of the total), followed by the sense amplifiers of bits 0 to 6 (1.67 pJ) and the wordlines and row drivers (1.47 pJ). Of those 4.29 pJ, 1.38 pJ fall in the read and 2.91 pJ in the write. A half-selected column's falling bitline swings 1691 mV in a write against 798 mV in a read, so the length of the wordline pulse sets most of that energy. C·swing·vdd accounts for 101 % of the half-selected bitlines, so their energy is the charge of the lines themselves and only less capacitance or less swing will lower it. C·swing·vdd accounts for only 39 % of the sense amplifiers of bits 0 to 6, so most of their energy goes into crossover current and nodes that the estimate leaves out. The controller's latches, clock gates and logic take 0.84 pJ together.
+A read and a write together take 16.15 pJ. At most 0.6 mW allows 12.00 pJ, so 4.15 pJ must go. The largest consumer is the half-selected bitlines, with 4.84 pJ of a read and a write together (30 % of the total), followed by the sense amplifiers of bits 0 to 6 (1.64 pJ) and the pre_b and its clock buffer (1.23 pJ). Of those 4.84 pJ, 1.84 pJ fall in the read and 3.00 pJ in the write. A half-selected column's falling bitline swings 1748 mV in a write against 1066 mV in a read, so the length of the wordline pulse sets most of that energy. C·swing·vdd accounts for 101 % of the half-selected bitlines, so their energy is the charge of the lines themselves and only less capacitance or less swing will lower it. C·swing·vdd accounts for only 40 % of the sense amplifiers of bits 0 to 6, so most of their energy goes into crossover current and nodes that the estimate leaves out. The controller's latches, clock gates and logic take 0.84 pJ together.
