@@ -147,3 +147,6 @@ Supply strap beside blb
 
 Power attempt 6
    With the cell at 2.32 um a wordline carries 0.64 fF of wire per cell against 1.80 fF, and the select, precharge and enable lines 0.99 fF per pitch against 1.44 fF (wire loads typed from the column's extraction). The periphery lines gained less than the cell's width suggests, since each runs across the pitch as a poly comb under a met1 strap. The whole circuit gives 0.807 mW against 0.839 mW (macro, tt, commit 98d505c): a read takes 8.70 pJ and a write 7.45 pJ. The decoder and the controller lost 0.30 and 0.32 pJ a read and 0.24 and 0.23 pJ a write, but the array gained 0.48 pJ a read. The lighter wordline reaches the far cells sooner while the pulse still ends a fixed number of gates after the replica bitline trips, so the split at sae grew from 202 to 325 mV at tt and from 160 to 246 mV at ss (macro, tt and ss). The waveforms at tt show where the rest goes. In a read the half-selected bitlines fall about 1.1 V in a wordline pulse of about 0.3 ns, three times the selected column's 0.36 V, whose bitline carries the read line, and the sense amplifier's kickback then draws the selected bitline and both read lines about 0.4 V further down. In a write the half-selected bitlines fall to ground, while the far cell has flipped 0.25 ns before the wordline falls.
+
+Power attempt 7, not kept
+   A write replica ended the write's wordline pulse. A replica cell holding 0 was written with a 1 in every write, through copies of the write driver, the write line's wire and idle legs, the NMOS write leg and a bitline with the column's loads, and its flip discharged the replica bitline through four more pull-downs. Its wordline was wl_en itself, passed in writes only, so that it ran ahead of the far cell by the time that the pulse's end takes to reach the far wordline (about 490 ps at tt). On the circuit with the 7.43 um cell a write took 7.75 pJ against 7.95 pJ, and the power row came to 0.831 mW against 0.839 mW (macro, tt, commit 4c4d501 with the change), while the smallest write margin over 100 seeds at sf and 105 C fell from 224 to 143 ps (write bench, sf). A version that watched the replica's other storage node saved twice as much and missed one seed by 1.2 ps. About 50 devices and a second self-timed event for 1 % of the power were not worth keeping. Both pulses are set less by their replica than by the path from the pulse's end to the far wordline, which reads and writes share, and a shorter path there is where the next attempt on the bitlines' energy belongs.
