@@ -150,3 +150,6 @@ Power attempt 6
 
 Power attempt 7, not kept
    A write replica ended the write's wordline pulse. A replica cell holding 0 was written with a 1 in every write, through copies of the write driver, the write line's wire and idle legs, the NMOS write leg and a bitline with the column's loads, and its flip discharged the replica bitline through four more pull-downs. Its wordline was wl_en itself, passed in writes only, so that it ran ahead of the far cell by the time that the pulse's end takes to reach the far wordline (about 490 ps at tt). On the circuit with the 7.43 um cell a write took 7.75 pJ against 7.95 pJ, and the power row came to 0.831 mW against 0.839 mW (macro, tt, commit 4c4d501 with the change), while the smallest write margin over 100 seeds at sf and 105 C fell from 224 to 143 ps (write bench, sf). A version that watched the replica's other storage node saved twice as much and missed one seed by 1.2 ps. About 50 devices and a second self-timed event for 1 % of the power were not worth keeping. Both pulses are set less by their replica than by the path from the pulse's end to the far wordline, which reads and writes share, and a shorter path there is where the next attempt on the bitlines' energy belongs.
+
+Power attempt 8, not kept
+   The sense amplifiers of bits 0 to 6 take 1.63 pJ a read (``doc/power.md``), and the charge of their inner nodes accounts for only 40 % of it. Halving the tail to 2.0 um in those seven (schematic; bit 7 stayed as drawn) lowered that figure to 1.58 pJ and the power row to 0.801 mW against 0.807 mW, with the access 0.02 ns shorter, since sae carries less gate (macro, tt and ss, commit 0de3e2b with the change). So the current through the latch while it resolves is not where the rest goes. By charge balance the read lines' kickback dip, about 0.66 V at tt, is paid in this row, and the input pair's size sets both that dip and the offset. The tail was left at 4.0 um.

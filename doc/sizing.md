@@ -15,13 +15,13 @@ except the built column, which is read from the netlists in spice/.
 | 1-node level in a write, mean (mV) | 108 | 149 | 79 | 80 | 145 |
 | 1-node level in a write, 3 sigma (mV) | 157 | 224 | 127 | 114 | 197 |
 | threshold it must fall under, -3 sigma (mV) | 634 | 605 | 731 | 675 | 545 |
-| wordline load, equation (1) plus wire (fF) | 212 | 211 | 212 | 212 | 212 |
-| wordline strap resistance (ohm) | 258 | 258 | 258 | 258 | 258 |
-| last driver PMOS width for 0.4 ns, equation (2) (um) | 2.94 | 4.20 | 3.36 | 2.52 | 3.36 |
+| wordline load, equation (1) plus wire (fF) | 138 | 137 | 138 | 138 | 138 |
+| wordline strap resistance (ohm) | 81 | 81 | 81 | 81 | 81 |
+| last driver PMOS width for 0.4 ns, equation (2) (um) | 2.10 | 2.52 | 2.10 | 1.68 | 2.10 |
 | optimum fanout of the driver chain | 3.17 | 3.22 | 3.18 | 3.13 | 3.16 |
-| bitline load, equation (4) with 16 cells and periphery (fF) | 15.1 | 15.7 | 15.8 | 14.5 | 14.4 |
-| read line, eight legs, sense amplifier and wire (fF) | 27.3 | 27.5 | 26.9 | 27.0 | 27.5 |
-| selected read path, bitline and read line (fF) | 42.4 | 43.2 | 42.8 | 41.5 | 41.9 |
+| bitline load, equation (4) with 16 cells and periphery (fF) | 15.1 | 15.7 | 15.7 | 14.4 | 14.3 |
+| read line, eight legs, sense amplifier and wire (fF) | 27.3 | 27.4 | 26.9 | 27.0 | 27.5 |
+| selected read path, bitline and read line (fF) | 42.3 | 43.1 | 42.7 | 41.5 | 41.9 |
 | cell read current (uA) | 118 | 67 | 93 | 191 | 136 |
 | time to a 120 mV split, equation (5) (ps) | 43 | 77 | 55 | 26 | 37 |
 | time to a 180 mV split, equation (5) (ps) | 65 | 116 | 83 | 39 | 55 |
@@ -29,10 +29,10 @@ except the built column, which is read from the netlists in spice/.
 | 180 mV window in chain inverters | 2.3 | 2.8 | 2.3 | 2.0 | 2.2 |
 | trip level of the pulse gate on the replica bitline (mV) | 899 | 847 | 854 | 966 | 983 |
 | wordline pulse, replica trip plus gate delays (ps) | 95 | 141 | 113 | 65 | 84 |
-| split left on the read path once shared (mV) | 263 | 218 | 246 | 298 | 273 |
+| split left on the read path once shared (mV) | 263 | 219 | 246 | 299 | 273 |
 | read-line settling to 5 % after the wordline falls (ps) | 83 | 108 | 87 | 66 | 81 |
-| half-selected bitline swing, cell current times pulse over the bitline (mV) | 738 | 599 | 664 | 855 | 795 |
-| wordline power, equation (3) (uW) | 70.0 | 56.9 | 56.8 | 84.7 | 84.9 |
+| half-selected bitline swing, cell current times pulse over the bitline (mV) | 741 | 602 | 666 | 859 | 799 |
+| wordline power, equation (3) (uW) | 45.6 | 36.9 | 36.9 | 55.2 | 55.2 |
 | bitline power, equation (6) at one access in two (uW) | 76 | 59 | 64 | 91 | 86 |
 
 ## Sizes
@@ -41,12 +41,12 @@ Each size the circuit sets, as its equation gives it at each corner and as built
 
 | size | tt | ss | sf | ff | fs | built |
 |---|---:|---:|---:|---:|---:|---:|
-| pulse-end replica cells | 20.2 | 7.0 | 14.6 | inf | 23.7 | 4.0 |
+| pulse-end replica cells | 20.5 | 7.1 | 14.8 | inf | 24.1 | 4.0 |
 | replica bitline capacitance (fF) | 19.5 | 19.9 | 20.1 | 19.0 | 18.8 | 19.5 |
 | sae tap, stages after the end tap | 6 | 6 | 6 | 7 | 7 | 16 |
 | wordline driver stages after the NAND2 | 3 | 3 | 3 | 3 | 3 | 1 |
 | bitline precharge PMOS width (um) | 0.08 | 0.11 | 0.08 | 0.06 | 0.08 | 0.42 |
-| read leg PMOS width (um) | 4.22 | 3.50 | 4.00 | 5.02 | 4.38 | 1.26 |
+| read leg PMOS width (um) | 4.22 | 3.50 | 3.99 | 5.01 | 4.37 | 1.26 |
 | sense amplifier input pair width at its built length (um) | 1.61 | 1.61 | 1.61 | 1.61 | 1.61 | 6.00 |
 
 The equations behind the sizes:
