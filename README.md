@@ -28,60 +28,60 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 ## Results
 
-Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`): commit b33841e on 8 cores and commit 8cbeef3 on 2 cores, whose circuits and benches are the same and whose figures agree to the digits given. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` gives the same figures with pins, timing and plots.
+Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`): commit f54629a on 8 cores, with the cell at the array pitch. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` (pins, timing, setup and hold, plots) is still the one made from the CI run of commit b33841e, with the 7.43 um cell, and has not been made again for the cell at the array pitch.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| read access, clock edge to dout | at most 4 ns | 2.82 ns | ss | extracted column in the whole circuit | met |
-| bitline split at sense enable, 15 cells opposite, neighbour column against it | at least 120 mV | 160 mV | ss | extracted column in the whole circuit | met |
-| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.839 mW | tt | extracted column in the whole circuit | missed, pending |
+| read access, clock edge to dout | at most 4 ns | 2.76 ns | ss | extracted column in the whole circuit | met |
+| bitline split at sense enable, 15 cells opposite, neighbour column against it | at least 120 mV | 246 mV | ss | extracted column in the whole circuit | met |
+| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.807 mW | tt | extracted column in the whole circuit | missed, pending |
 | function, whole circuit at 0x7F and at 0x6A and 0x7B, every corner (bit errors) | 0 | 0 | all | extracted column in the whole circuit | met |
 | function, longer pattern at tt (bit errors) | 0 | 0 | tt | extracted column in the whole circuit | met |
 | dout held through writes and idle cycles (errors) | 0 | 0 | all | extracted column in the whole circuit | met |
-| sense decision to sae's fall, every bit of every read (project row) | at least 1 ns | 3.39 ns | ss | extracted column in the whole circuit | met |
-| sense amplifier offset sigma, 40 seeds, in a read's conditions | at most 10 mV | 7.42 mV | fs | extracted column (both configurations) | met |
-| sense amplifier offset mean, 40 seeds (project row) | -5 to 5 mV | -1.02 mV | ss | extracted column | met |
+| sense decision to sae's fall, every bit of every read (project row) | at least 1 ns | 3.43 ns | ss | extracted column in the whole circuit | met |
+| sense amplifier offset sigma, 40 seeds, in a read's conditions | at most 10 mV | 6.07 mV | fs | extracted column (both configurations) | met |
+| sense amplifier offset mean, 40 seeds (project row) | -5 to 5 mV | -1.46 mV | ss | extracted column | met |
 | write flips within the wordline pulse, 100 seeds, -40 C | all | all | sf | extracted column | met |
 | write flips within the wordline pulse, 100 seeds, 105 C (project row) | all | all | sf | extracted column | met |
-| storage-node rise in a read | at most 350 mV | 120 mV | fs | extracted column | met |
+| storage-node rise in a read | at most 350 mV | 148 mV | fs | extracted column | met |
 | read SNM at 1.62 V, mean of 40 seeds | at least 50 mV | 328 mV | fs | schematic cell (DC, which a capacitance-only extraction does not change) | met |
 | read SNM sigma at 1.62 V, 40 seeds | at most 190 mV | 12.7 mV | fs | schematic cell (DC) | met |
-| model against transistors on split | within 15 % | 11.6 % | fs | model against the whole circuit with the extracted column | met |
+| model against transistors on split | within 15 % | 10.9 % | fs | model against the whole circuit with the extracted column | met |
 | controller testbench against the behavioural array (failures) | 0 | 0 | | gate-level netlist in Icarus | met |
 | unknown controller outputs after reset | 0 | 0 | | gate-level netlist in Icarus | met |
 | controller setup slack, slow and fast Liberty with 5 % derate | at least 0 | 0.054 ns | slow | OpenROAD flow, routed | met |
 | controller hold slack | at least 0 | 0.31 ns | fast | OpenROAD flow, routed | met |
 | controller routing violations | 0 | 0 | | OpenROAD flow | met |
-| access, stretch | at most 3 ns | 2.82 ns | ss | extracted column in the whole circuit | met |
-| read-failure probability per access at 1.62 V, stretch | at most 1e-9 | 2.7e-91 | sf | model, with the read cell's mismatch | met |
+| access, stretch | at most 3 ns | 2.76 ns | ss | extracted column in the whole circuit | met |
+| read-failure probability per access at 1.62 V, stretch | at most 1e-9 | 3.9e-122 | sf | model, with the read cell's mismatch | met |
 
-The decoder bench's rows (one wordline pulse in each cycle, sae in reads only, and rsel_off once in each read and never from a write's rising edge to the next read's, in a read, a write and a read) and the column and controller benches' rows are met at every corner. The drawn column (`signoff run signoff/column.toml`, same runs) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 211.6 fF of extracted wiring. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
+The decoder bench's rows (one wordline pulse in each cycle, sae in reads only, and rsel_off once in each read and never from a write's rising edge to the next read's, in a read, a write and a read) and the column and controller benches' rows are met at every corner. The drawn column (`signoff run signoff/column.toml`, same runs) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 171.6 fF of extracted wiring. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
 
 The macro bench at each corner, from the same runs (times from the clock's rising edge; the decision and the sense margin are the worst over every bit of the bench's six reads, the write margin the smaller of its two writes of the far cell of column 63):
 
 | Corner | Access (ns) | Split (mV) | Far wordline rise / fall (ns) | sae (ns) | Read legs closed (ns) | Decision after sae (ns) | Sense margin (ns) | Write margin (ns) | Half-selected swing (mV) | Read lines after sae, dip / left (mV) |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---|
-| tt | 1.90 | 215 | 0.60 / 0.83 | 1.31 | 1.76 | 0.24 | 3.94 | 0.250 | 798 | 586 / 577 |
-| ss | 2.82 | 160 | 0.87 / 1.20 | 1.90 | 2.57 | 0.39 | 3.39 | 0.339 | 611 | 495 / 488 |
-| sf | 2.31 | 171 | 0.70 / 0.97 | 1.55 | 2.10 | 0.31 | 3.69 | 0.292 | 630 | 471 / 463 |
-| ff | 1.34 | 304 | 0.43 / 0.61 | 0.94 | 1.26 | 0.15 | 4.28 | 0.182 | 1114 | 698 / 688 |
-| fs | 1.69 | 233 | 0.55 / 0.75 | 1.18 | 1.58 | 0.20 | 4.07 | 0.233 | 910 | 689 / 680 |
+| tt | 1.86 | 325 | 0.56 / 0.80 | 1.27 | 1.70 | 0.23 | 3.96 | 0.284 | 1066 | 674 / 662 |
+| ss | 2.76 | 246 | 0.81 / 1.15 | 1.86 | 2.49 | 0.38 | 3.43 | 0.388 | 820 | 570 / 559 |
+| sf | 2.25 | 288 | 0.65 / 0.93 | 1.51 | 2.03 | 0.29 | 3.73 | 0.328 | 918 | 556 / 544 |
+| ff | 1.30 | 427 | 0.40 / 0.58 | 0.90 | 1.21 | 0.14 | 4.31 | 0.205 | 1406 | 796 / 782 |
+| fs | 1.66 | 331 | 0.50 / 0.72 | 1.15 | 1.52 | 0.19 | 4.09 | 0.264 | 1165 | 781 / 768 |
 
-At tt a read takes 8.84 pJ and a write 7.95 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.839 mW. By supply group, per read and per write: array 1.63 and 3.61 pJ, sense amplifiers and write drivers 2.09 and 0.58 pJ, row decoder 2.43 and 1.66 pJ, controller 2.69 and 2.09 pJ. `doc/power.md` (`make power`) splits these further by consumer. The margins of this release cost 0.052 mW against 0.787 mW before: the write pulse of one replica cell about 0.04 mW (the half-selected bitlines discharge longer in a write), the held sae about 0.016 mW (the read lines are left about 0.58 V low at tt and restored by the precharge), and the wire on the write-data lines about 0.012 mW, less 0.02 mW that rsel_off no longer spends after writes. The drawn cell is 7.43 um wide, so each line across the array (wordline, pre_b, wsel, rsel_b, wen, sae, wd) carries about 91 fF of wire. The attempts at the power row and what the next one needs are in `doc/design_notes.rst`.
+At tt a read takes 8.70 pJ and a write 7.45 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.807 mW. By supply group, per read and per write: array 2.11 and 3.68 pJ, sense amplifiers and write drivers 2.10 and 0.49 pJ, row decoder 2.13 and 1.42 pJ, controller 2.37 and 1.86 pJ. `doc/power.md` (`make power`) splits these further by consumer. Against the 7.43 um cell (0.839 mW, commit 8cbeef3) the decoder and the controller spend 0.6 pJ less a read and 0.5 pJ less a write, but the array 0.48 pJ more a read: the lighter wordline reaches the far cells sooner while its pulse still ends a fixed path after the replica bitline trips, so the split and the half-selected swing grew at every corner. The half-selected bitlines take 4.84 pJ of the 16.15 pJ of a read and a write, the sense amplifiers' kickback and inner nodes most of their 2.1 pJ a read, and pre_b 1.23 pJ. The attempts at the power row and what the next one needs are in `doc/design_notes.rst`.
 
 The model bench (same runs) predicts the split at every corner from alpha-power fits, extracted loads, the sense amplifier's offset (20 seeds of the offset bench's own deck) and its noise (an estimate from `.noise`), all simulated in the same run, and simulates the split itself on the whole circuit, in two cycles from stored words: the far cell of column 63 read as 0, then its cell in row 11 read as 1, each with column 62 beside it holding the same bit. The read-failure probability adds the spread of the split from the read cell's own threshold mismatch, by the kit's formula, to the offset and the noise; it does not cover a read still undecided when sae falls with the clock, which the sense margin above bounds.
 
 | Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset mean / sigma (mV) | Cell split sigma, read of 0 / 1 (mV) | Noise (mV rms) | Read failure per access (log10) |
 |---|---:|---:|---:|---|---|---:|---:|
-| tt | 234 | 223 | 5.2 | -0.23 / 6.03 | 6.7 / 7.6 | 1.15 | -145 |
-| ss | 174 | 164 | 5.9 | -1.14 / 5.70 | 6.0 / 7.1 | 1.52 | -93 |
-| sf | 178 | 173 | 2.9 | -1.08 / 5.17 | 7.1 / 8.3 | 0.59 | -91 |
-| ff | 328 | 310 | 5.9 | 0.81 / 6.16 | 7.7 / 8.3 | 0.87 | -243 |
-| fs | 270 | 242 | 11.6 | 0.49 / 6.75 | 6.0 / 6.7 | 1.44 | -192 |
+| tt | 357 | 341 | 4.5 | -0.58 / 5.42 | 10.2 / 10.8 | 1.15 | -205 |
+| ss | 269 | 257 | 4.9 | -1.61 / 5.06 | 9.3 / 10.1 | 1.52 | -138 |
+| sf | 301 | 295 | 2.0 | -1.55 / 4.55 | 11.9 / 12.7 | 0.59 | -121 |
+| ff | 476 | 442 | 7.5 | 0.54 / 5.60 | 11.1 / 11.4 | 0.87 | -319 |
+| fs | 390 | 351 | 10.9 | 0.20 / 6.13 | 8.6 / 9.1 | 1.44 | -292 |
 
-The transistor split is the smaller of the two reads, which was the read of 0 at every corner.
+The transistor split is the smaller of the two reads: the read of 0 at tt, ss and sf, the read of 1 at ff and fs.
 
-`make margin` (outside CI, `doc/margin.md`) writes 0xA5 over 0x5A into 0x7F on the whole circuit, reads it, writes 0x5A and reads it, so that the far cell of the drawn column is written and read in both polarities, with 20 mismatch samples at ss and sf, -40 and 105 C, 1.62 and 1.52 V. All 160 runs pass (started on the circuit of commit 2e2ff81, written out at 792c615, which changes no circuit). The longest decision is 0.455 ns after sae (ss, 105 C, 1.52 V), the smallest sense margin 2.99 ns (ss, -40 C, 1.52 V) and the smallest write margin 0.207 ns (sf, 105 C, 1.62 V). `make vmin` (`doc/vmin.md`) was not rerun on this circuit; its sweep is from commit b7bc047, on the pulsed sae and the two-cell write pulse.
+`make margin` (outside CI, `doc/margin.md`) writes 0xA5 over 0x5A into 0x7F on the whole circuit, reads it, writes 0x5A and reads it, so that the far cell of the drawn column is written and read in both polarities, with 20 mismatch samples at ss and sf, -40 and 105 C, 1.62 and 1.52 V. All 160 runs pass on the circuit of commit 2e2ff81, with the 7.43 um cell (written out at 792c615, which changes no circuit); `make margin` has not been run on the cell at the array pitch. The longest decision is 0.455 ns after sae (ss, 105 C, 1.52 V), the smallest sense margin 2.99 ns (ss, -40 C, 1.52 V) and the smallest write margin 0.207 ns (sf, 105 C, 1.62 V). `make vmin` (`doc/vmin.md`) was not rerun on this circuit; its sweep is from commit b7bc047, on the pulsed sae and the two-cell write pulse.
 
 ### Layout
 
@@ -168,7 +168,7 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages (and Icarus Verilog from Debian's packages where it is missing), builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit b33841e took 23 minutes 10 seconds on 8 cores with no other simulation running, and 126 core-minutes (user and system time): the column's sign-off checks 1.2 minutes, the whole circuit's spec check 13.5 minutes and its planted faults 8.0 minutes. Commit ded40e2, which adds the datasheet from that run, took 22 minutes 21 seconds on 8 cores and 124 core-minutes, also green. Commit 8cbeef3, the head of that work, took 61 minutes 32 seconds on 2 cores (`taskset -c 0,1`) with nothing else running on the machine, and 110 core-minutes (6,575 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 45.3 minutes and its planted faults 12.3 minutes. Every bench's `minutes` is at least three times its longest run inside these runs (macro 8.9 minutes on 8 cores and 7.5 on 2 against 60, model 4.0 and 3.5 against 25, pattern 5.3 and 5.1 against 30, controller flow 1.0 and 0.9 against 10, cocotb testbench 0.1 against 3, offset 0.13 and 0.07 against 3, write 0.22 and 0.17 and the other decks at most 1.4 against the default of 30).
+Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit f54629a, with the cell at the array pitch and the metered macro bench, took 25 minutes 18 seconds on 8 cores with nothing else running, and 139 core-minutes (8,350 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 14.4 minutes and its planted faults 9.2 minutes, and the longest runs were macro 8.3 minutes, model 5.2, pattern 5.1, disturb 2.8, decoder 1.5 and controller flow 1.2. It was not timed on 2 cores; the earlier runs below were. Commit b33841e took 23 minutes 10 seconds on 8 cores with no other simulation running, and 126 core-minutes (user and system time): the column's sign-off checks 1.2 minutes, the whole circuit's spec check 13.5 minutes and its planted faults 8.0 minutes. Commit ded40e2, which adds the datasheet from that run, took 22 minutes 21 seconds on 8 cores and 124 core-minutes, also green. Commit 8cbeef3, the head of that work, took 61 minutes 32 seconds on 2 cores (`taskset -c 0,1`) with nothing else running on the machine, and 110 core-minutes (6,575 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 45.3 minutes and its planted faults 12.3 minutes. Every bench's `minutes` is at least three times its longest run inside these runs (macro at most 8.9 minutes against 60, model 5.2 against 25, pattern 5.3 against 30, controller flow 1.2 against 10, cocotb testbench 0.2 against 3, offset 0.13 against 3, write 0.22 and the other decks at most 2.8 against the default of 30).
 
 ## Documents
 
