@@ -28,7 +28,7 @@ class Subcircuit:
 
 def read(path, subcircuit=None):
     """The first .subckt of a block file, or the one named, with its MOSFETs (nets lower-cased)."""
-    lines = _cards(Path(path).read_text())
+    lines = cards(Path(path).read_text())
     heads = [line for line in lines if line.lower().startswith(".subckt")]
     if subcircuit is not None:
         heads = [line for line in heads if len(line.split()) > 1 and line.split()[1].lower() == subcircuit.lower()]
@@ -66,7 +66,7 @@ def read(path, subcircuit=None):
 def capacitors(path, subcircuit):
     """The capacitors of a named subcircuit, as (net, net, farads), nets lower-cased."""
     found, inside, seen = [], False, False
-    for card in _cards(Path(path).read_text()):
+    for card in cards(Path(path).read_text()):
         words = card.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -124,7 +124,8 @@ def _evaluate(text, scope, where):
         raise NetlistError(f"{where}: cannot evaluate the size {text!r}: {error}") from error
 
 
-def _cards(text):
+def cards(text):
+    """Cards of a netlist, continuation lines joined and comments dropped."""
     lines = []
     for line in text.split("\n"):
         line = line.strip()
@@ -139,7 +140,7 @@ def _definitions(paths):
     definitions = {}
     for path in paths:
         current = None
-        for card in _cards(Path(path).read_text()):
+        for card in cards(Path(path).read_text()):
             words = card.split()
             head = words[0].lower()
             if head == ".subckt":

@@ -61,21 +61,10 @@ def ladder(name, start, nodes, resistor, capacitance):
     return lines
 
 
-def cards(text):
-    lines = []
-    for line in text.split("\n"):
-        line = line.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def subcircuit(text, name):
     """Head words and body cards of one subcircuit of a netlist."""
     head, body = None, []
-    for card in cards(text):
+    for card in netlist.cards(text):
         words = card.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
             head = words
