@@ -168,7 +168,7 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages (and Icarus Verilog from Debian's packages where it is missing), builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit f54629a, with the cell at the array pitch and the metered macro bench, took 25 minutes 18 seconds on 8 cores with nothing else running, and 139 core-minutes (8,350 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 14.4 minutes and its planted faults 9.2 minutes, and the longest runs were macro 8.3 minutes, model 5.2, pattern 5.1, disturb 2.8, decoder 1.5 and controller flow 1.2. It was not timed on 2 cores; the earlier runs below were. Commit b33841e took 23 minutes 10 seconds on 8 cores with no other simulation running, and 126 core-minutes (user and system time): the column's sign-off checks 1.2 minutes, the whole circuit's spec check 13.5 minutes and its planted faults 8.0 minutes. Commit ded40e2, which adds the datasheet from that run, took 22 minutes 21 seconds on 8 cores and 124 core-minutes, also green. Commit 8cbeef3, the head of that work, took 61 minutes 32 seconds on 2 cores (`taskset -c 0,1`) with nothing else running on the machine, and 110 core-minutes (6,575 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 45.3 minutes and its planted faults 12.3 minutes. Every bench's `minutes` is at least three times its longest run inside these runs (macro at most 8.9 minutes against 60, model 5.2 against 25, pattern 5.3 against 30, controller flow 1.2 against 10, cocotb testbench 0.2 against 3, offset 0.13 against 3, write 0.22 and the other decks at most 2.8 against the default of 30).
+Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit f54629a, with the cell at the array pitch and the metered macro bench, took 25 minutes 18 seconds on 8 cores with nothing else running, and 139 core-minutes (8,350 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 14.4 minutes and its planted faults 9.2 minutes, and the longest runs were macro 8.3 minutes, model 5.2, pattern 5.1, disturb 2.8, decoder 1.5 and controller flow 1.2. Commit 407a321, which changes only a netlist reader (the generated netlists stay byte for byte the same) and the README, took 25 minutes 31 seconds on 8 cores and 143 core-minutes, also green. Neither was timed on 2 cores; the earlier runs below were. Commit b33841e took 23 minutes 10 seconds on 8 cores with no other simulation running, and 126 core-minutes (user and system time): the column's sign-off checks 1.2 minutes, the whole circuit's spec check 13.5 minutes and its planted faults 8.0 minutes. Commit ded40e2, which adds the datasheet from that run, took 22 minutes 21 seconds on 8 cores and 124 core-minutes, also green. Commit 8cbeef3, the head of that work, took 61 minutes 32 seconds on 2 cores (`taskset -c 0,1`) with nothing else running on the machine, and 110 core-minutes (6,575 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 45.3 minutes and its planted faults 12.3 minutes. Every bench's `minutes` is at least three times its longest run inside these runs (macro at most 8.9 minutes against 60, model 5.2 against 25, pattern 5.3 against 30, controller flow 1.2 against 10, cocotb testbench 0.2 against 3, offset 0.13 against 3, write 0.22 and the other decks at most 2.8 against the default of 30).
 
 ## Documents
 
