@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 * Row 15 is read in the first cycle, row 0 written in the second and row 15 read
 * again in the third. The address and rd change in the low phase, as the controller's
 * transparent latches let them; rd rises just after the write's falling edge, while the
-* tap chain still stands from the write's replica discharge.
+* replica bitline is still being restored from the write's discharge.
 vra0 ra0_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0 17.1n 0 17.18n {vdd})
 vra1 ra1_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0 17.1n 0 17.18n {vdd})
 vra2 ra2_s 0 pwl(0 0 0.5n 0 0.58n {vdd} 9.5n {vdd} 9.58n 0 17.1n 0 17.18n {vdd})

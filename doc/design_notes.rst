@@ -153,3 +153,6 @@ Power attempt 7, not kept
 
 Power attempt 8, not kept
    The sense amplifiers of bits 0 to 6 take 1.63 pJ a read (``doc/power.md``), and the charge of their inner nodes accounts for only 40 % of it. Halving the tail to 2.0 um in those seven (schematic; bit 7 stayed as drawn) lowered that figure to 1.58 pJ and the power row to 0.801 mW against 0.807 mW, with the access 0.02 ns shorter, since sae carries less gate (macro, tt and ss, commit 0de3e2b with the change). So the current through the latch while it resolves is not where the rest goes. By charge balance the read lines' kickback dip, about 0.66 V at tt, is paid in this row, and the input pair's size sets both that dip and the offset. The tail was left at 4.0 um.
+
+Power attempt 9, not kept
+   A weaker cell would lower the charge that each half-selected column loses in a pulse of the same length. The pass gates were lengthened from 0.30 to 0.40 um in the macro deck at tt, in the schematic cells, the replica cells and the extracted column's 32 pass gates alike (deck of commit 96ed7b5, edited by hand, not a committed change). The half-selected bitlines took 1.64 pJ a read against 1.84 pJ and 2.95 pJ a write against 3.00 pJ, the split fell from 325 to 286 mV and the power row came to 0.801 mW against 0.807 mW. The write's pulse is timed by one replica cell, which the change weakens as much as the far cell, so the write's pulse grew and its half-selected bitlines still fell to ground. The cell was left as drawn.

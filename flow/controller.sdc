@@ -7,10 +7,10 @@ create_clock -name clk -period 10 [get_ports clk]
 # margin of 0.1 ns. rsel_off's time is taken at its driver's input, because the driving
 # cell below adds that driver's delay.
 set wl_en_budget 0.7
-set wordline_near [expr {$wl_en_budget + 0.47}]
-set wordline_far [expr {$wl_en_budget + 0.52}]
-set rsel_off_drive [expr {$wl_en_budget + 1.76}]
-set sae_rise [expr {$wl_en_budget + 1.54}]
+set wordline_near [expr {$wl_en_budget + 0.44}]
+set wordline_far [expr {$wl_en_budget + 0.45}]
+set rsel_off_drive [expr {$wl_en_budget + 1.47}]
+set sae_rise [expr {$wl_en_budget + 1.49}]
 set margin 0.1
 
 # The sense-enable chain is a virtual clock whose rising edge is rsel_off's.
@@ -28,16 +28,16 @@ set chain [get_ports rsel_off]
 
 # drivers
 # Times count from the clk pin, where the access starts, so clk gets an edge and no driver.
-# rsel_off comes from the decoder's 2.6/4.0 um inverter, the kit's inv_4 in its widths with
-# a standard-threshold PMOS where the kit's is high-threshold, through 16 cell pitches of wire.
+# rsel_off comes from the decoder's 0.84/1.68 um inverter, modelled by the weaker inv_1,
+# through 16 cell pitches of wire.
 set_input_transition 0.15 [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_4 -pin Y $chain
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $chain
 
 # array loads
-# Lines that cross the array carry 63 cell pitches of wire at periphery_wire_c (1.443 fF)
+# Lines that cross the array carry 63 cell pitches of wire at periphery_wire_c (0.987 fF)
 # of spice/wire_loads.spice on top of the device load of the controller testbench.
-set pitch_wire 0.001443
+set pitch_wire 0.000987
 set line_wire [expr {63 * $pitch_wire}]
 set_load [expr {0.190 + $line_wire}] [get_ports pre_b]
 set_load [expr {0.060 + $line_wire}] [get_ports {wen wsel[*] rsel_b[*]}]

@@ -1,8 +1,7 @@
 # The line drivers and the pre_b clock buffer, which the RTL names and which drive the
 # ports, keep their kit cell, because the whole circuit simulates exactly those sizes
-# against the array. So does the inverter on rsel_off: a weak inverter in the decoder
-# drives rsel_off, and a larger input there loses more than the larger cell gains.
-# Everything else is left to the flow.
+# against the array. So does the inv_1 on rsel_off, which the decoder's small inverter
+# drives. Everything else is left to the flow.
 set block [ord::get_db_block]
 
 set kept 0

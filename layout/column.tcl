@@ -15,8 +15,7 @@ array set size {
     wd_stack      {2.0 0.15}
     wd_hold       {0.42 0.15}
     sa_precharge  {0.42 0.15}
-    sa_eq         {0.42 0.15}
-    sa_tail       {4.0 0.15}
+    sa_tail       {2.0 0.15}
     sa_input      {6.0 0.5}
     sa_latch_n    {4.0 0.3}
     sa_latch_p    {2.0 0.3}
@@ -369,7 +368,6 @@ set c4 [row pfet 0 $c3 {rbl rblb vdd_periph dl|dr ol or} {
     {sa_reset_in 1 -3.03 {dl sae vdd_periph}}
     {sa_reset_out 1 -2.02 {ol sae vdd_periph}}
     {sa_precharge 1 -1.01 {vdd_periph pre_b rbl}}
-    {sa_eq 1 0 {rbl pre_b rblb}}
     {sa_precharge 1 1.01 {rblb pre_b vdd_periph}}
     {sa_reset_out 1 2.02 {vdd_periph sae or}}
     {sa_reset_in 1 3.03 {vdd_periph sae dr}}

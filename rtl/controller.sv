@@ -29,11 +29,14 @@ module controller (
     logic [7:0] wd_core;
 
     // output drivers
-    line_driver wl_en_driver (.A(wl_en_core), .X(wl_en));
+    // wl_en carries only the decoder's gates, so a buf_4 is as fast as a buf_8 there.
+    // wen keeps its buf_8: behind a buf_6 the write drivers drew more than the
+    // smaller buffer saved.
+    enable_driver wl_en_driver (.A(wl_en_core), .X(wl_en));
     line_driver wen_driver (.A(wen_core), .X(wen));
 
     for (genvar i = 0; i < 8; i++) begin : column_drivers
-        line_driver wsel_driver (.A(wsel_core[i]), .X(wsel[i]));
+        column_driver wsel_driver (.A(wsel_core[i]), .X(wsel[i]));
         signal_driver wd_driver (.A(wd_core[i]), .X(wd[i]));
     end
 
@@ -60,7 +63,8 @@ module controller (
 
     // clock phase gating
     // pre_b gets its own kit clock buffer, sized for 64 precharge pairs restored
-    // within the low phase
+    // within the low phase. a clkbuf_4 left pre_b short of vdd 1.5 ns after the
+    // rising edge at ss.
     clock_buffer pre_b_driver (.A(clk), .X(pre_b));
 
     assign wl_en_core = clk & en_latched;
@@ -78,12 +82,12 @@ module controller (
     // read select
     // rsel_off from the sense-enable chain closes the read leg once sae has fired, so
     // the sense amplifier's kickback is shared with the bitline and then kept off it.
-    // it passes only one inverter and the faster input of the line driver.
+    // it loads one small inverter, and only the selected column's gate and driver switch.
     window_inverter read_window_inverter (.A(rsel_off), .Y(read_window));
 
     for (genvar i = 0; i < 8; i++) begin : read_selects
-        read_clock_gate read_gate (.A(clk), .B(column[i] & rd), .X(read_clock[i]));
-        select_driver rsel_b_driver (.A(read_window), .B(read_clock[i]), .Y(rsel_b[i]));
+        read_clock_gate read_gate (.A(clk), .B(column[i] & rd), .C(read_window), .X(read_clock[i]));
+        select_driver rsel_b_driver (.A(read_clock[i]), .Y(rsel_b[i]));
     end
 
 endmodule
@@ -107,9 +111,17 @@ module reset_latch (
 
 endmodule
 
-// mapped onto the kit's clock buffer by synthesis
+// mapped onto the kit's clkbuf_8 by synthesis
 (* blackbox *)
 module clock_buffer (
+    input  logic A,
+    output logic X
+);
+endmodule
+
+// mapped onto the kit's buf_4 by synthesis
+(* blackbox *)
+module enable_driver (
     input  logic A,
     output logic X
 );
@@ -125,13 +137,21 @@ endmodule
 
 // mapped onto the kit's buf_4 by synthesis
 (* blackbox *)
+module column_driver (
+    input  logic A,
+    output logic X
+);
+endmodule
+
+// mapped onto the kit's buf_2 by synthesis
+(* blackbox *)
 module signal_driver (
     input  logic A,
     output logic X
 );
 endmodule
 
-// mapped onto the kit's inv_8 by synthesis
+// mapped onto the kit's inv_1 by synthesis
 (* blackbox *)
 module window_inverter (
     input  logic A,
@@ -139,20 +159,20 @@ module window_inverter (
 );
 endmodule
 
-// mapped onto the kit's and2_2 by synthesis
+// mapped onto the kit's and3_1 by synthesis
 (* blackbox *)
 module read_clock_gate (
     input  logic A,
     input  logic B,
+    input  logic C,
     output logic X
 );
 endmodule
 
-// mapped onto the kit's nand2_8 by synthesis
+// mapped onto the kit's inv_4 by synthesis
 (* blackbox *)
 module select_driver (
     input  logic A,
-    input  logic B,
     output logic Y
 );
 endmodule

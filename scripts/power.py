@@ -44,7 +44,7 @@ NAMES = {
     "wordlines": ("Wordlines and row drivers", "row nands and wordline drivers with the wordlines they charge"),
     "replica_row": ("Replica row", "replica wordline driver and its 8 sections"),
     "replica_column": ("Replica column", "replica bitline precharge and replica cells"),
-    "tap_chain": ("Tap chain", "16 sense-enable taps and the 6 stages of the read-leg release delay"),
+    "tap_chain": ("Tap chain", "read_b, end, the 16 sense-enable taps and the 2 stages of the read-leg release delay"),
     "rsel_off": ("rsel_off and its driver", "rsel_off nand and inverter"),
     "sae": ("sae and its driver", "sae nand and inverter"),
     "latches": ("Controller latches", "input latches of address, en, we and din"),
@@ -180,7 +180,8 @@ def switched(cycles, loads, swings, vdd):
     def sense(prefix):
         return loads(f"{prefix}dl", f"{prefix}dr") + (loads(f"{prefix}ol") + loads(f"{prefix}or")) / 2
 
-    tap = ["end"] + [f"ts{i}" for i in range(1, 17)] + [f"tp{i}" for i in range(1, 7)]
+    # the chain moves in reads only: end rises as the replica bitline falls in a read's high phase
+    tap = ["read_b", "end"] + [f"ts{i}" for i in range(1, 17)] + [f"tp{i}" for i in range(1, 3)]
     sums = {}
 
     def add(name, op, charge):
@@ -212,11 +213,14 @@ def switched(cycles, loads, swings, vdd):
             charge += sum(loads(f"xdecoder.ra{i}_b") for i in range(4) if (now >> i) & 1 and not (then >> i) & 1)
             if then // 4 != block:
                 charge += loads(f"xdecoder.pb{then // 4}", f"xdecoder.pb{block}_b")
+            elif reads:
+                # end takes the accessed pb line down in a read, and it rises again as wl_en falls
+                charge += loads(f"xdecoder.pb{block}")
         add("predecoders", op, charge * vdd)
         add("wordlines", op, loads(f"wl{row[k]}", f"xdecoder.xrow{row[k]}.sel_b") * vdd)
         add("replica_row", op, loads("xdecoder.rep_b", "xdecoder.rwl0") * vdd)
         add("replica_column", op, loads("xdecoder.rbl_rep") * vdd)
-        add("tap_chain", op, loads(*[f"xdecoder.{net}" for net in tap]) * vdd)
+        add("tap_chain", op, reads * loads(*[f"xdecoder.{net}" for net in tap]) * vdd)
         add("rsel_off", op, reads * loads("rsel_off", "xdecoder.rsel_off_b") * vdd)
         add("sae", op, reads * loads("sae", "xdecoder.sae_b") * vdd)
 

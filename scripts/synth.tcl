@@ -23,11 +23,13 @@ hierarchy -check -top controller
 # the hierarchy is kept only so that these instances can still be found here.
 chtype -set sky130_fd_sc_hd__dlrtn_1 t:reset_latch$*
 chtype -set sky130_fd_sc_hd__clkbuf_8 t:clock_buffer
+chtype -set sky130_fd_sc_hd__buf_4 t:enable_driver
 chtype -set sky130_fd_sc_hd__buf_8 t:line_driver
-chtype -set sky130_fd_sc_hd__buf_4 t:signal_driver
-chtype -set sky130_fd_sc_hd__inv_8 t:window_inverter
-chtype -set sky130_fd_sc_hd__and2_2 t:read_clock_gate
-chtype -set sky130_fd_sc_hd__nand2_8 t:select_driver
+chtype -set sky130_fd_sc_hd__buf_4 t:column_driver
+chtype -set sky130_fd_sc_hd__buf_2 t:signal_driver
+chtype -set sky130_fd_sc_hd__inv_1 t:window_inverter
+chtype -set sky130_fd_sc_hd__and3_1 t:read_clock_gate
+chtype -set sky130_fd_sc_hd__inv_4 t:select_driver
 hierarchy -top controller
 
 synth -top controller -flatten
@@ -45,7 +47,7 @@ opt_clean -purge
 check -assert
 select -assert-none t:$*
 select -assert-count 17 t:sky130_fd_sc_hd__dlrtn_1
-select -assert-none t:clock_buffer t:line_driver t:signal_driver t:window_inverter t:read_clock_gate t:select_driver
+select -assert-none t:clock_buffer t:enable_driver t:line_driver t:column_driver t:signal_driver t:window_inverter t:read_clock_gate t:select_driver
 stat -liberty $liberty
 
 write_verilog -noattr -noexpr build/rtl/controller.v

@@ -31,6 +31,17 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} 
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
+.subckt row_decoder_nor2 a b y vdd vss wn=0.42 wp=1.68
+* sizes set per instance, a nearest the output
+xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* sizes set per instance
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* sizes set per instance
+xpa y a mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* sizes set per instance
+xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends
+
 .subckt row_decoder_row pa pb wl vdd vss
 * pa carries the pulse, so both edges are sharp
 xsel pa pb sel_b vdd vss row_decoder_nand2 wn=3.0 wp=3.0
@@ -97,15 +108,19 @@ xpa3_b ra1 ra0 pe pa3_b vdd vss row_decoder_nand3 wn=2.5 wp=1.7
 xpa3 pa3_b pa3 vdd vss row_decoder_inv wn=3.0 wp=6.0
 
 * predecoder, row address bits 3 and 2
-* Predecoding settles in the low phase while the latches are open.
+* Predecoding settles in the low phase while the latches are open. In a read, end pulls
+* the pb lines down four stages after the replica bitline falls, where pe takes six,
+* so a read's pulse ends two gate delays sooner than its start would allow. The pb
+* lines rise again as wl_en falls, after pe has taken the pa lines down.
 xpb0_b ra3_b ra2_b pb0_b vdd vss row_decoder_nand2 wn=0.84 wp=0.84
-xpb0 pb0_b pb0 vdd vss row_decoder_inv wn=0.84 wp=1.68
+* nmos for the fall that ends a read's pulse into four row nands; pmos rises in the low phase
+xpb0 pb0_b end pb0 vdd vss row_decoder_nor2 wn=2.0 wp=2.0
 xpb1_b ra3_b ra2 pb1_b vdd vss row_decoder_nand2 wn=0.84 wp=0.84
-xpb1 pb1_b pb1 vdd vss row_decoder_inv wn=0.84 wp=1.68
+xpb1 pb1_b end pb1 vdd vss row_decoder_nor2 wn=2.0 wp=2.0
 xpb2_b ra3 ra2_b pb2_b vdd vss row_decoder_nand2 wn=0.84 wp=0.84
-xpb2 pb2_b pb2 vdd vss row_decoder_inv wn=0.84 wp=1.68
+xpb2 pb2_b end pb2 vdd vss row_decoder_nor2 wn=2.0 wp=2.0
 xpb3_b ra3 ra2 pb3_b vdd vss row_decoder_nand2 wn=0.84 wp=0.84
-xpb3 pb3_b pb3 vdd vss row_decoder_inv wn=0.84 wp=1.68
+xpb3 pb3_b end pb3 vdd vss row_decoder_nor2 wn=2.0 wp=2.0
 
 * rows
 xrow0 pa0 pb0 wl0 vdd vss row_decoder_row
@@ -126,8 +141,9 @@ xrow14 pa2 pb3 wl14 vdd vss row_decoder_row
 xrow15 pa3 pb3 wl15 vdd vss row_decoder_row
 
 * replica row
-* Two gates from wl_en against six for a real row, so the replica wordline leads
-* and the pulse lasts about the replica bitline's fall plus four gate delays.
+* Two gates from wl_en against six for a real row, so the replica wordline leads.
+* A write's pulse lasts about the replica bitline's fall plus four gate delays, a
+* read's the fall plus two.
 xrep_b wl_en vdd rep_b vdd vss row_decoder_nand2 wn=1.68 wp=1.68
 * half the row driver's last stage into an eighth of its load, so the replica leads
 xrep rep_b rwl0 vdd vss row_decoder_inv wn=3.0 wp=6.0
@@ -149,12 +165,13 @@ xrs8 rwl7 rwl_far vdd vss row_decoder_replica_section
 xrpre rbl_rep wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 crwire rbl_rep vss {16*bl_wire_c}
 xrc0 rbl_rep rwl_far vdd vss row_decoder_replica_cell
-* 3 of the 4 discharge in reads only, so a write's pulse is about half as long again.
-* The far end of the wordline then nears vdd, which the far cell needs at sf and 105 C,
-* where the high bitline sags through its NMOS write leg.
-xrc1 rbl_rep rwl_far rd vdd vss row_decoder_read_replica_cell
+* 1 of the 3 discharges in reads only, so a write's replica fall takes half as long
+* again as a read's. That leaves the far cell at sf over 0.1 ns beyond its flip, hot
+* and cold, where the high bitline sags through its NMOS write leg.
+xrc1 rbl_rep rwl_far vdd vss row_decoder_replica_cell
+* A fourth read cell would leave the split at ss and sf near 150 mV, too little for mismatch.
 xrc2 rbl_rep rwl_far rd vdd vss row_decoder_read_replica_cell
-xrc3 rbl_rep rwl_far rd vdd vss row_decoder_read_replica_cell
+xrc3 rbl_rep vss row_decoder_dummy_cell
 xrc4 rbl_rep vss row_decoder_dummy_cell
 xrc5 rbl_rep vss row_decoder_dummy_cell
 xrc6 rbl_rep vss row_decoder_dummy_cell
@@ -169,20 +186,25 @@ xrc14 rbl_rep vss row_decoder_dummy_cell
 xrc15 rbl_rep vss row_decoder_dummy_cell
 
 * sense-enable chain
-* The tap chain starts from the replica bitline, which falls once an access and
-* stays low, so neither tap can pulse at the start of a cycle.
-xend rbl_rep end vdd vss row_decoder_inv wn=0.42 wp=0.84
+* end rises once in a read's high phase, when the replica bitline falls, and falls with
+* wl_en, so neither tap can pulse at the start of a cycle and the chain is still in
+* writes and in the low phase.
+* small; read_b settles long before the replica bitline falls
+xts0 rd wl_en read_b vdd vss row_decoder_nand2 wn=0.84 wp=0.84
+* series pmos into four pb nors and the chain, with the least load on the replica bitline
+xend rbl_rep read_b end vdd vss row_decoder_nor2 wn=1.0 wp=4.0
 xts1 end ts1 vdd vss row_decoder_inv wn=0.42 wp=0.84
 xts2 ts1 ts2 vdd vss row_decoder_inv wn=0.42 wp=0.84
 xts3 ts2 ts3 vdd vss row_decoder_inv wn=0.42 wp=0.84
 xts4 ts3 ts4 vdd vss row_decoder_inv wn=0.42 wp=0.84
 xts5 ts4 ts5 vdd vss row_decoder_inv wn=0.42 wp=0.84
 xts6 ts5 ts6 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts7 ts6 ts7 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xts8 ts7 ts8 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xts9 ts8 ts9 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xts10 ts9 ts10 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xts11 ts10 ts11 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
+xts7 ts6 ts7 vdd vss row_decoder_inv wn=0.42 wp=0.84
+xts8 ts7 ts8 vdd vss row_decoder_inv wn=0.42 wp=0.84
+xts9 ts8 ts9 vdd vss row_decoder_inv wn=0.42 wp=0.84
+xts10 ts9 ts10 vdd vss row_decoder_inv wn=0.42 wp=0.84
+xts11 ts10 ts11 vdd vss row_decoder_inv wn=0.42 wp=0.84
+* longer channels in the last five only, so that sae keeps its time behind end's slower rise
 xts12 ts11 ts12 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xts13 ts12 ts13 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xts14 ts13 ts14 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
@@ -191,23 +213,22 @@ xts16 ts15 ts16 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 
 * read-leg release delay
 * The read legs stay open while sae fires, so the input pair's kickback is shared
-* with the bitline, and close six stages later, once the decision is under way.
+* with the bitline, and close two stages later and through three gates of the
+* controller, once the decision is under way.
+* minimum, with the long channel of the sae taps
 xtp1 ts16 tp1 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 xtp2 tp1 tp2 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xtp3 tp2 tp3 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xtp4 tp3 tp4 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xtp5 tp4 tp5 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xtp6 tp5 tp6 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
 
 * read-leg release
 * rsel_off closes the read legs through the controller once the sense amplifier has
 * started, and holds them shut until wl_en falls. wl_en gates it as well as rd,
 * because the chain still stands high from a write's replica discharge when rd
 * rises in the low phase before a read.
-xro_b tp6 rd wl_en rsel_off_b vdd vss row_decoder_nand3 wn=1.89 wp=0.84
-* the kit's inv_4 widths with the faster standard-threshold PMOS; drives 16 cell
-* pitches of wire and the controller's inv_8
-xro rsel_off_b rsel_off vdd vss row_decoder_inv wn=2.6 wp=4.0
+* three in series, 0.84 um for the 2.5 um of gate of xro
+xro_b tp2 rd wl_en rsel_off_b vdd vss row_decoder_nand3 wn=0.84 wp=0.84
+* about the kit's inv_1 with the faster standard-threshold PMOS; drives 16 cell pitches
+* of wire and the controller's inv_1, with no deadline but the falling edge
+xro rsel_off_b rsel_off vdd vss row_decoder_inv wn=0.84 wp=1.68
 
 * sense enable, reads only
 * sae holds until wl_en falls, so the sense amplifier's decision is never cut short
