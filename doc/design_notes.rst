@@ -156,3 +156,12 @@ Power attempt 8, not kept
 
 Power attempt 9, not kept
    A weaker cell would lower the charge that each half-selected column loses in a pulse of the same length. The pass gates were lengthened from 0.30 to 0.40 um in the macro deck at tt, in the schematic cells, the replica cells and the extracted column's 32 pass gates alike (deck of commit 96ed7b5, edited by hand, not a committed change). The half-selected bitlines took 1.64 pJ a read against 1.84 pJ and 2.95 pJ a write against 3.00 pJ, the split fell from 325 to 286 mV and the power row came to 0.801 mW against 0.807 mW. The write's pulse is timed by one replica cell, which the change weakens as much as the far cell, so the write's pulse grew and its half-selected bitlines still fell to ground. The cell was left as drawn.
+
+Power attempt 10
+   Four changes were made together on the lines that the energy table of ``doc/power.md`` pointed to. A read's wordline pulse now ends from the replica bitline through ``end`` onto the pb predecoders, which became NOR2 gates, two gate delays sooner than the pulse enable allows. ``end`` is gated by rd and wl_en, so the tap chain stays still in writes, and the replica column holds two cells that discharge in every access and one that discharges in reads only. The read-leg release delay lost four of its six stages and its driver shrank to about an inv_1, since it only has to close the legs after the decision has started. The controller's drivers were resized for the lines of the 2.32 um pitch (wl_en and wsel on buf_4, wd on buf_2, the read-window gate an and3_1). The read-line equaliser was removed and the StrongARM tail halved to 2.0 um in all eight bits, the drawn one included.
+
+   On the whole circuit with the extracted column the power row came to 0.716 mW against 0.807 mW, a read taking 7.66 pJ and a write 6.66 pJ (``macro``, tt, commit d5899be). The half-selected bitlines took 1.42 pJ a read and 2.57 pJ a write against 1.84 and 3.00 pJ, and their swing 817 and 1506 mV against 1066 and 1748 mV. The read-window gates fell from 0.42 to 0.07 pJ a read, the sae line from 0.56 to 0.49 pJ and rsel_off from 0.19 to 0.10 pJ, while the tap chain now spends 0.31 pJ in a read and nothing in a write. Read access is 1.94 ns and the split 244 mV at tt, and 2.92 ns and 201 mV at ss (``macro``, ss, same commit). All 100 seeds of the write bench flip at sf, with at least 149 ps before the wordline falls at -40 C and 119 ps at 105 C (``signoff sim signoff/sram128x8.toml write --corner sf``, same commit).
+
+   Removing the bitline equaliser as well was tried in a worktree and not kept, because the specification names a PMOS precharge-and-equalise pair. Its effect on power was not measured alone.
+
+   The tt waveforms of the same run show the wordline's far end high for about 0.25 ns in a read, rising at 0.55 ns after the clock and falling by 0.85 ns, and sae rising 0.45 ns after it has fallen. The selected column's bitlines stand 292 mV apart when sae rises, and the input pair's kickback then takes the read lines and the selected bitlines down by about 0.4 V before the read legs close. In a write the far cell of the drawn column flips 0.72 ns after the clock and the wordline falls 0.13 ns later, while the half-selected bitlines fall to 0.24 V and the selected column's high bitline sags to 0.97 V through the NMOS write leg.
