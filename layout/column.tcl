@@ -16,8 +16,8 @@ array set size {
     wd_hold       {0.42 0.15}
     sa_precharge  {0.42 0.15}
     sa_tail       {2.0 0.15}
-    sa_input      {6.0 0.5}
-    sa_latch_n    {4.0 0.3}
+    sa_input      {4.0 0.5}
+    sa_latch_n    {3.0 0.3}
     sa_latch_p    {2.0 0.3}
     sa_reset_out  {0.42 0.15}
     sa_reset_in   {0.42 0.15}

@@ -233,7 +233,9 @@ xro rsel_off_b rsel_off vdd vss row_decoder_inv wn=0.84 wp=1.68
 * sense enable, reads only
 * sae holds until wl_en falls, so the sense amplifier's decision is never cut short
 * by a fixed pulse; the cost is the read lines' drag after the decision.
-xsae_b ts16 rd wl_en sae_b vdd vss row_decoder_nand3 wn=2.5 wp=1.7
-* drives eight sense amplifier tails and resets across the 64 columns
-xsae sae_b sae vdd vss row_decoder_inv wn=4.0 wp=8.0
+* three in series, 1.5 um for the 9 um of gate of xsae
+xsae_b ts16 rd wl_en sae_b vdd vss row_decoder_nand3 wn=1.5 wp=1.0
+* drives eight sense amplifier tails and resets across the 64 columns; 3 um keeps
+* its own drain and its gate small against the line, for a 50 ps slower edge
+xsae sae_b sae vdd vss row_decoder_inv wn=3.0 wp=6.0
 .ends

@@ -6,17 +6,17 @@ xprr rblb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * tail, short for speed; half the pair's width keeps its overdrive low and its gain high
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* input pair, sigma vt near 2.2 mv each; half this pair with half the latch
-* gave an offset sigma of 11 mv at fs
-xinl dl rbl tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* input pair, sigma vt near 2.7 mv each; its gate charge is the read lines' kickback,
+* which the resets pay back in every read, so it is as small as the offset allows
+xinl dl rbl tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * input pair, as above
-xinr dr rblb tail vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* latch nmos, sigma vt near 4 mv, divided by the input pair gain; at 2.0 um the
-* offset sigma reached 11 mv, so it keeps this size
-xlnl ol or dl vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinr dr rblb tail vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* latch nmos, sigma vt near 4.6 mv, divided by the input pair gain; 2.0 um once
+* gave an offset sigma of 11 mv
+xlnl ol or dl vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * latch nmos
-xlnr or ol dr vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* latch pmos, half the latch nmos
+xlnr or ol dr vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* latch pmos, two thirds of the latch nmos
 xlpl ol or vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * latch pmos
 xlpr or ol vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
