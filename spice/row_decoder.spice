@@ -193,31 +193,27 @@ xrc15 rbl_rep vss row_decoder_dummy_cell
 xts0 rd wl_en read_b vdd vss row_decoder_nand2 wn=0.84 wp=0.84
 * series pmos into four pb nors and the chain, with the least load on the replica bitline
 xend rbl_rep read_b end vdd vss row_decoder_nor2 wn=1.0 wp=4.0
-xts1 end ts1 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts2 ts1 ts2 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts3 ts2 ts3 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts4 ts3 ts4 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts5 ts4 ts5 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts6 ts5 ts6 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts7 ts6 ts7 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts8 ts7 ts8 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts9 ts8 ts9 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts10 ts9 ts10 vdd vss row_decoder_inv wn=0.42 wp=0.84
-xts11 ts10 ts11 vdd vss row_decoder_inv wn=0.42 wp=0.84
-* longer channels in the last five only, so that sae keeps its time behind end's slower rise
-xts12 ts11 ts12 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xts13 ts12 ts13 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xts14 ts13 ts14 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xts15 ts14 ts15 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xts16 ts15 ts16 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
+* Two long-channel taps between minimum ones give the delay of sixteen minimum taps
+* at tt and ss with less gate to swing. The timing model ends the chain at xts16, so
+* the four keep the numbers of the last four.
+* minimum, since end also takes the pb lines down to end a read's pulse
+xts13 end ts13 vdd vss row_decoder_inv wn=0.42 wp=0.84
+* long channel for the delay
+xts14 ts13 ts14 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.68
+* long channel
+xts15 ts14 ts15 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.68
+* minimum, sharpens the slow edge into the sae nand
+xts16 ts15 ts16 vdd vss row_decoder_inv wn=0.42 wp=0.84
 
 * read-leg release delay
 * The read legs stay open while sae fires, so the input pair's kickback is shared
 * with the bitline, and close two stages later and through three gates of the
 * controller, once the decision is under way.
-* minimum, with the long channel of the sae taps
-xtp1 ts16 tp1 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
-xtp2 tp1 tp2 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.21
+* minimum width; the longer channel keeps the legs' release as far behind sae as
+* before, since sae now rises more slowly
+xtp1 ts16 tp1 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.28
+* as xtp1
+xtp2 tp1 tp2 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.28
 
 * read-leg release
 * rsel_off closes the read legs through the controller once the sense amplifier has
