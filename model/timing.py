@@ -11,7 +11,7 @@ from model.size import load
 OUTPUT_LOAD = 20e-15
 METAL1_OHMS_PER_SQUARE = 0.125
 REPLICA_SECTIONS = 8
-READ_REPLICA_CELLS = 4
+READ_REPLICA_CELLS = 3
 
 
 class TimingError(ValueError):
@@ -48,6 +48,9 @@ def decoder_gate(decoder, name):
     if len(found) != 1:
         raise TimingError(f"row_decoder: no gate {name}")
     gate = found[0]
+    if gate.kind.endswith("_nor2"):
+        # parallel nmos, two pmos in series
+        return gate.scope["wn"], gate.scope["wp"] / 2, 1, gate.scope.get("l", 0.15)
     return gate.scope["wn"], gate.scope["wp"], gate.stack, gate.scope.get("l", 0.15)
 
 
@@ -105,7 +108,7 @@ def replica_wordline_rise(fitted, vdd, decoder, wires):
 
 
 def replica_trip(fitted, vdd, decoder, blocks):
-    """Replica bitline from vdd to the trip level of the first chain inverter, four cells pulling in a read."""
+    """Replica bitline from vdd to the trip level of end's nor, three cells pulling in a read."""
     access, driver, _, _, _ = sizing.cell_ratios(blocks["bitcell"])
     i_cell = sizing.cell_current(fitted, access, driver, vdd)
     wn, wp, stack, length = decoder_gate(decoder, "xend")
@@ -118,8 +121,8 @@ def chain(fitted, vdd, decoder, start, end):
     """Gate delays along the tap chain from the output of start to the output of end, each into its own net."""
     names, net = [], start
     while True:
-        gate = next((gate for gate in decoder.gates if gate.inputs and gate.inputs[0] == net and gate.kind.endswith("_inv")
-                     and gate.name.startswith(("xend", "xts"))), None)
+        gate = next((gate for gate in decoder.gates if gate.inputs and gate.inputs[0] == net
+                     and gate.kind.endswith(("_inv", "_nor2")) and gate.name.startswith(("xend", "xts"))), None)
         if gate is None:
             raise TimingError(f"row_decoder: the tap chain stops at {net}")
         names.append(gate.name)
@@ -127,6 +130,12 @@ def chain(fitted, vdd, decoder, start, end):
             break
         net = gate.output
     return sum(decoder_stage(fitted, vdd, decoder, name) for name in names)
+
+
+def last_tap(decoder):
+    """The chain gate whose output enters the sae nand."""
+    sae_input = next(gate.inputs[0] for gate in decoder.gates if gate.name == "xsae_b")
+    return next(gate.name for gate in decoder.gates if gate.output == sae_input)
 
 
 def sae_load(fitted, wires, blocks):
@@ -145,7 +154,7 @@ def sense_enable(fitted, vdd, decoder, wires, blocks):
     """wl_en to sae: replica wordline, replica bitline trip, tap chain and sae driver."""
     c_sae = sae_load(fitted, wires, blocks)
     return (replica_wordline_rise(fitted, vdd, decoder, wires) + replica_trip(fitted, vdd, decoder, blocks)
-            + chain(fitted, vdd, decoder, "rbl_rep", "xts16")
+            + chain(fitted, vdd, decoder, "rbl_rep", last_tap(decoder))
             + decoder_stage(fitted, vdd, decoder, "xsae_b") + decoder_stage(fitted, vdd, decoder, "xsae", c_sae))
 
 

@@ -44,7 +44,7 @@ NAMES = {
     "wordlines": ("Wordlines and row drivers", "row nands and wordline drivers with the wordlines they charge"),
     "replica_row": ("Replica row", "replica wordline driver and its 8 sections"),
     "replica_column": ("Replica column", "replica bitline precharge and replica cells"),
-    "tap_chain": ("Tap chain", "read_b, end, the 16 sense-enable taps and the 2 stages of the read-leg release delay"),
+    "tap_chain": ("Tap chain", "read_b, end, the sense-enable taps and the read-leg release delay"),
     "rsel_off": ("rsel_off and its driver", "rsel_off nand and inverter"),
     "sae": ("sae and its driver", "sae nand and inverter"),
     "latches": ("Controller latches", "input latches of address, en, we and din"),
@@ -154,6 +154,18 @@ def rises(before, after):
     return int(bool(after) and not bool(before))
 
 
+def tap_nets(path=ROOT / "spice" / "row_decoder.spice"):
+    """Outputs of the row decoder's tap-chain gates (xend, xts and xtp), the net before vdd on each card."""
+    nets = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and re.fullmatch(r"(?i)xend|xts\d+|xtp\d+", words[0]) and "vdd" in words:
+            nets.append(words[words.index("vdd") - 1])
+    if not nets:
+        raise ValueError(f"{Path(path).name}: no tap-chain gate")
+    return nets
+
+
 def switched(cycles, loads, swings, vdd):
     """Charge moved per read and per write by each consumer's lines, as C times swing, in coulombs.
 
@@ -181,7 +193,7 @@ def switched(cycles, loads, swings, vdd):
         return loads(f"{prefix}dl", f"{prefix}dr") + (loads(f"{prefix}ol") + loads(f"{prefix}or")) / 2
 
     # the chain moves in reads only: end rises as the replica bitline falls in a read's high phase
-    tap = ["read_b", "end"] + [f"ts{i}" for i in range(1, 17)] + [f"tp{i}" for i in range(1, 3)]
+    tap = tap_nets()
     sums = {}
 
     def add(name, op, charge):

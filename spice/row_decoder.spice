@@ -194,16 +194,15 @@ xts0 rd wl_en read_b vdd vss row_decoder_nand2 wn=0.84 wp=0.84
 * series pmos into four pb nors and the chain, with the least load on the replica bitline
 xend rbl_rep read_b end vdd vss row_decoder_nor2 wn=1.0 wp=4.0
 * Two long-channel taps between minimum ones give the delay of sixteen minimum taps
-* at tt and ss with less gate to swing. The timing model ends the chain at xts16, so
-* the four keep the numbers of the last four.
+* at tt and ss with less gate to swing.
 * minimum, since end also takes the pb lines down to end a read's pulse
-xts13 end ts13 vdd vss row_decoder_inv wn=0.42 wp=0.84
+xts1 end ts1 vdd vss row_decoder_inv wn=0.42 wp=0.84
 * long channel for the delay
-xts14 ts13 ts14 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.68
+xts2 ts1 ts2 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.68
 * long channel
-xts15 ts14 ts15 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.68
+xts3 ts2 ts3 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.68
 * minimum, sharpens the slow edge into the sae nand
-xts16 ts15 ts16 vdd vss row_decoder_inv wn=0.42 wp=0.84
+xts4 ts3 ts4 vdd vss row_decoder_inv wn=0.42 wp=0.84
 
 * read-leg release delay
 * The read legs stay open while sae fires, so the input pair's kickback is shared
@@ -211,7 +210,7 @@ xts16 ts15 ts16 vdd vss row_decoder_inv wn=0.42 wp=0.84
 * controller, once the decision is under way.
 * minimum width; the longer channel keeps the legs' release as far behind sae as
 * before, since sae now rises more slowly
-xtp1 ts16 tp1 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.28
+xtp1 ts4 tp1 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.28
 * as xtp1
 xtp2 tp1 tp2 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.28
 
@@ -230,7 +229,7 @@ xro rsel_off_b rsel_off vdd vss row_decoder_inv wn=0.84 wp=1.68
 * sae holds until wl_en falls, so the sense amplifier's decision is never cut short
 * by a fixed pulse; the cost is the read lines' drag after the decision.
 * three in series, 1.5 um for the 9 um of gate of xsae
-xsae_b ts16 rd wl_en sae_b vdd vss row_decoder_nand3 wn=1.5 wp=1.0
+xsae_b ts4 rd wl_en sae_b vdd vss row_decoder_nand3 wn=1.5 wp=1.0
 * drives eight sense amplifier tails and resets across the 64 columns; 3 um keeps
 * its own drain and its gate small against the line, for a 50 ps slower edge
 xsae sae_b sae vdd vss row_decoder_inv wn=3.0 wp=6.0

@@ -52,7 +52,7 @@ def test_metered_copies_leave_nothing_on_vdd(tmp_path):
 def test_card_on_vdd_without_a_consumer_fails():
     text = (ROOT / "spice" / "row_decoder.spice").read_text()
     partial = [(name, pattern) for name, pattern in make_sram.DECODER_CONSUMERS if name != "tap_chain"]
-    with pytest.raises(make_sram.netlist.NetlistError, match="xend"):
+    with pytest.raises(make_sram.netlist.NetlistError, match="xts0"):
         make_sram.metered(text, "row_decoder", make_sram.by_name(partial), make_sram.CONSUMERS["dec"])
 
 

@@ -38,11 +38,10 @@ def made_up_run(folder, figures):
            + [f"{line}{index}" for line in ("rsel_b", "wsel", "wd", "wbl", "wblb", "rbl", "rblb") for index in range(8)]
            + [f"ra{index}" for index in range(4)] + [f"{side}{column}" for side in ("bl", "blb") for column in range(64)]
            + [f"{side}{bit}_sense" for side in ("rbl", "rblb") for bit in range(7)])
-    decoder = (["pe_b", "pe", "rep_b", "rwl0", "rbl_rep", "end", "rsel_off_b", "sae_b"]
+    decoder = (["pe_b", "pe", "rep_b", "rwl0", "rbl_rep", "rsel_off_b", "sae_b"] + power.tap_nets()
                + [f"pa{index}{suffix}" for index in range(4) for suffix in ("", "_b")]
                + [f"pb{index}{suffix}" for index in range(4) for suffix in ("", "_b")]
-               + [f"ra{index}_b" for index in range(4)] + [f"ts{index}" for index in range(1, 17)]
-               + [f"tp{index}" for index in range(1, 7)])
+               + [f"ra{index}_b" for index in range(4)])
     sense = ["dl", "dr", "ol", "or"]
     lines = ["* run at tt, 1.8 V, 27 C", ".param vdd=1.8", ".include cells.spice",
              ".subckt row vss", *capacitors(["sel_b"]), ".ends row",
@@ -111,16 +110,18 @@ def test_known_energies_and_estimates(tmp_path):
     assert row(text, "sae")[3:] == (picojoules(2 * LINE_C), "0.000")
     # read_window carries its own 100 fF and the kit inverter's 50 fF, with one read clock
     assert row(text, "read_window")[3:] == (picojoules(2 * LINE_C + WINDOW_C), "0.000")
-    # 23 tap nodes each rise once an access
-    assert row(text, "tap_chain")[3:] == (picojoules(23 * LINE_C), picojoules(23 * LINE_C))
+    # every tap node rises once in a read and stays still in a write
+    assert row(text, "tap_chain")[3:] == (picojoules(len(power.tap_nets()) * LINE_C), "0.000")
     # 56 half-selected columns at the simulated swing of the line that falls
     assert row(text, "bitlines_half")[3:] == (picojoules(56 * LINE_C, 0.5), picojoules(56 * LINE_C, 0.7))
     # wd rises before the writes of 0xA5 (4 bits over 0x00), 0x3C (2 over 0xA5) and 0xFF (4 over 0x3C),
     # set up in the windows of a read, a write and a read
     assert row(text, "wd")[3:] == (picojoules(8 / 6 * LINE_C), picojoules(2 / 7 * LINE_C))
     # pe_b, pe and one pa pair an access; rows 15 and 11 differ in decoder input 2, so a change to row 11 raises
-    # ra2_b, pb2 and pb3_b and a change back pb3 and pb2_b, in the windows of reads 5 and 8 and writes 6 and 7
-    assert row(text, "predecoders")[3:] == (picojoules((4 + 5 / 6) * LINE_C), picojoules((4 + 5 / 7) * LINE_C))
+    # ra2_b, pb2 and pb3_b and a change back pb3 and pb2_b, in the windows of reads 5 and 8 and writes 6 and 7;
+    # end takes the accessed pb line down in a read, and it rises again in the 3 of 6 reads whose next access
+    # stays in the same four rows
+    assert row(text, "predecoders")[3:] == (picojoules((4 + 5 / 6 + 3 / 6) * LINE_C), picojoules((4 + 5 / 7) * LINE_C))
     # read lines of bits 0 to 6, each line with its sense-amplifier side
     assert row(text, "read_lines")[3:] == (picojoules(7 * 4 * LINE_C, 0.6), "0.000")
     assert row(text, "latches")[3:] == ("not estimated", "not estimated")
