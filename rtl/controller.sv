@@ -143,7 +143,7 @@ module column_driver (
 );
 endmodule
 
-// mapped onto the kit's buf_2 by synthesis
+// mapped onto the kit's buf_1 by synthesis
 (* blackbox *)
 module signal_driver (
     input  logic A,

@@ -26,7 +26,7 @@ chtype -set sky130_fd_sc_hd__clkbuf_8 t:clock_buffer
 chtype -set sky130_fd_sc_hd__buf_4 t:enable_driver
 chtype -set sky130_fd_sc_hd__buf_8 t:line_driver
 chtype -set sky130_fd_sc_hd__buf_4 t:column_driver
-chtype -set sky130_fd_sc_hd__buf_2 t:signal_driver
+chtype -set sky130_fd_sc_hd__buf_1 t:signal_driver
 chtype -set sky130_fd_sc_hd__inv_1 t:window_inverter
 chtype -set sky130_fd_sc_hd__and3_1 t:read_clock_gate
 chtype -set sky130_fd_sc_hd__inv_4 t:select_driver

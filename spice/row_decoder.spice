@@ -91,20 +91,21 @@ xra3 ra3 ra3_b vdd vss row_decoder_inv wn=0.42 wp=0.84
 * The replica bitline enters the nand directly, since a buffer on it would add two
 * gate delays to the pulse. It stays low until wl_en falls, so the pulse ends once.
 xpe_b wl_en rbl_rep pe_b vdd vss row_decoder_nand2 wn=2.0 wp=3.0
-* four predecoder nands
-xpe pe_b pe vdd vss row_decoder_inv wn=3.0 wp=6.0
+* four predecoder nands of 2.9 um of gate each
+xpe pe_b pe vdd vss row_decoder_inv wn=2.0 wp=4.0
 
 * predecoder, row address bits 1 and 0, gated by the pulse
 * The pulse enters here rather than at every row, so pe drives four gates instead
 * of sixteen and only one pa line moves in a cycle.
-xpa0_b ra1_b ra0_b pe pa0_b vdd vss row_decoder_nand3 wn=2.5 wp=1.7
+* into one 9 um inverter, small to keep pe's load down
+xpa0_b ra1_b ra0_b pe pa0_b vdd vss row_decoder_nand3 wn=1.68 wp=1.26
 * drives four row nands along the 16-row column
 xpa0 pa0_b pa0 vdd vss row_decoder_inv wn=3.0 wp=6.0
-xpa1_b ra1_b ra0 pe pa1_b vdd vss row_decoder_nand3 wn=2.5 wp=1.7
+xpa1_b ra1_b ra0 pe pa1_b vdd vss row_decoder_nand3 wn=1.68 wp=1.26
 xpa1 pa1_b pa1 vdd vss row_decoder_inv wn=3.0 wp=6.0
-xpa2_b ra1 ra0_b pe pa2_b vdd vss row_decoder_nand3 wn=2.5 wp=1.7
+xpa2_b ra1 ra0_b pe pa2_b vdd vss row_decoder_nand3 wn=1.68 wp=1.26
 xpa2 pa2_b pa2 vdd vss row_decoder_inv wn=3.0 wp=6.0
-xpa3_b ra1 ra0 pe pa3_b vdd vss row_decoder_nand3 wn=2.5 wp=1.7
+xpa3_b ra1 ra0 pe pa3_b vdd vss row_decoder_nand3 wn=1.68 wp=1.26
 xpa3 pa3_b pa3 vdd vss row_decoder_inv wn=3.0 wp=6.0
 
 * predecoder, row address bits 3 and 2
