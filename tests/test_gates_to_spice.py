@@ -179,12 +179,14 @@ def test_committed_controller_drives_the_array_through_buffers():
     lines = (ROOT / "spice" / "controller.spice").read_text().splitlines()
     instances = [line.split() for line in lines if line.startswith("x")]
     drivers = {words[-2]: words[-1] for words in instances}
-    for port in ["wl_en", "wen"] + [f"wsel{i}" for i in range(8)]:
-        assert drivers.get(port) == "sky130_fd_sc_hd__buf_8"
-    for port in [f"ra{i}" for i in range(4)] + [f"wd{i}" for i in range(8)]:
+    assert drivers.get("wen") == "sky130_fd_sc_hd__buf_8"
+    assert drivers.get("pre_b") == "sky130_fd_sc_hd__clkbuf_8"
+    for port in ["wl_en"] + [f"wsel{i}" for i in range(8)]:
         assert drivers.get(port) == "sky130_fd_sc_hd__buf_4"
+    for port in [f"ra{i}" for i in range(4)] + [f"wd{i}" for i in range(8)]:
+        assert drivers.get(port) == "sky130_fd_sc_hd__buf_1"
     for port in [f"rsel_b{i}" for i in range(8)]:
-        assert drivers.get(port) == "sky130_fd_sc_hd__nand2_8"
+        assert drivers.get(port) == "sky130_fd_sc_hd__inv_4"
 
 
 def test_committed_controller_closes_the_read_legs_through_one_inverter():
@@ -193,9 +195,14 @@ def test_committed_controller_closes_the_read_legs_through_one_inverter():
     readers = [words for words in instances if "rsel_off" in words[1:-1]]
     assert len(readers) == 1
     inverter = readers[0]
-    assert inverter[-1] == "sky130_fd_sc_hd__inv_8" and inverter[1] == "rsel_off"
+    assert inverter[-1] == "sky130_fd_sc_hd__inv_1" and inverter[1] == "rsel_off"
     window = inverter[-2]
-    line_drivers = [words for words in instances if window in words[1:-2]]
-    assert sorted(words[-2] for words in line_drivers) == [f"rsel_b{i}" for i in range(8)]
-    for words in line_drivers:
-        assert words[-1] == "sky130_fd_sc_hd__nand2_8" and words[1] == window
+    gates = [words for words in instances if window in words[1:-2]]
+    assert len(gates) == 8
+    for words in gates:
+        assert words[-1] == "sky130_fd_sc_hd__and3_1" and words[3] == window
+    clocks = {words[-2] for words in gates}
+    selects = [words for words in instances if words[1] in clocks]
+    assert sorted(words[-2] for words in selects) == [f"rsel_b{i}" for i in range(8)]
+    for words in selects:
+        assert words[-1] == "sky130_fd_sc_hd__inv_4"
