@@ -4,13 +4,13 @@ untrimmed sense amplifier offset of the drawn column in a read's conditions, bis
 .option klu
 
 * read conditions from the macro bench at tt, the read of cycle 2 (signoff sim signoff/sram128x8.toml
-* macro --corner tt): bl63 and blb63 stand at 1.785 and 1.531 V as sae rises, 0.142 V under vdd on
-* average; sae rises in 255 ps (10-90 %), which this driver and load give from a 280 ps input ramp;
-* rsel_b7 reaches vdd/2 452 ps after sae does, which the controller's pull-up here gives from an
-* input delay of 608 ps
-.param vcm_drop=0.142
-.param sae_ramp=280p
-.param legs_delay=608p
+* macro --corner tt, commit c6e5012): bl63 and blb63 stand at 1.779 and 1.503 V as sae rises, 0.159 V
+* under vdd on average; sae rises in 240 ps (10-90 %), which this driver and load give from a 330 ps
+* input ramp; rsel_b7 reaches vdd/2 480 ps after sae does, which the controller's pull-up here gives
+* from an input delay of 605 ps
+.param vcm_drop=0.159
+.param sae_ramp=330p
+.param legs_delay=605p
 .param hold_end=40p
 .param sae_start=60p
 
@@ -28,15 +28,15 @@ cbn bl 0 {16*bl_neighbour_c}
 
 * sae as the row decoder drives it, into the other seven sense amplifiers and the wire
 vsaein sae_in 0 pwl(0 {vdd} {sae_start} {vdd} {sae_start + sae_ramp} 0)
-xsaen sae sae_in 0 0 sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsaep sae sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtails tails sae 0 0 sky130_fd_pr__nfet_01v8 w=28.0 l=0.15 ad=8.12 as=8.12 pd=60.06 ps=60.06
+xsaen sae sae_in 0 0 sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsaep sae sae_in vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtails tails sae 0 0 sky130_fd_pr__nfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xresets vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 ad=3.41 as=3.41 pd=25.4 ps=25.4
 csae sae 0 {63*periphery_wire_c}
 
-* rsel_b as the controller's nand2_8 pulls it up, into seven other legs and the wire
+* rsel_b as the controller's inv_4 pulls it up, into seven other legs and the wire
 vlegsin legs_in 0 pwl(0 {vdd} {sae_start + legs_delay} {vdd} {sae_start + legs_delay + 60p} 0)
-xlegsp rsel_b legs_in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlegsp rsel_b legs_in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlegsn rsel_b legs_in 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=6.38 ps=6.38
 xlegs1 vdd vdd 0 rsel_b vdd vdd vdd vdd vdd 0 column_mux
 xlegs2 vdd vdd 0 rsel_b vdd vdd vdd vdd vdd 0 column_mux

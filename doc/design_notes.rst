@@ -165,3 +165,15 @@ Power attempt 10
    Removing the bitline equaliser as well was tried in a worktree and not kept, because the specification names a PMOS precharge-and-equalise pair. Its effect on power was not measured alone.
 
    The tt waveforms of the same run show the wordline's far end high for about 0.25 ns in a read, rising at 0.55 ns after the clock and falling by 0.85 ns, and sae rising 0.45 ns after it has fallen. The selected column's bitlines stand 292 mV apart when sae rises, and the input pair's kickback then takes the read lines and the selected bitlines down by about 0.4 V before the read legs close. In a write the far cell of the drawn column flips 0.72 ns after the clock and the wordline falls 0.13 ns later, while the half-selected bitlines fall to 0.24 V and the selected column's high bitline sags to 0.97 V through the NMOS write leg.
+
+Power attempt 11
+   The sense amplifiers' input pair was narrowed from 6.0 to 4.0 um at 0.5 um and the latch NMOS from 4.0 to 3.0 um, in the schematic and in the drawn column alike, because the pair's gate charge is the read lines' kickback and the resets pay it back in every read. The sae driver shrank to 3.0/6.0 um behind a 1.5/1.0 um NAND3, and the sense-enable chain became four taps, two of them with 0.68 um channels, for the delay of the sixteen minimum taps before. The read-leg release taps went to 0.28 um so that the legs still close as long after sae as before. Alone on top of attempt 10 this gave 0.692 mW against 0.716 mW, 7.19 pJ a read against 7.66 pJ, with the access 1.93 ns and the split 258 mV at tt and 2.89 ns and 213 mV at ss (``macro``, tt and ss, commit 00c6833). The offset sigma on the extracted column is 7.79 mV at fs and 6.51 mV at ss (``signoff sim signoff/column.toml offset``, same commit). A 1.0 um tail on top gave 0.688 mW but 3.12 ns of access at ss, past the stretch row, and was not kept. A chain whose first tap had a long channel loaded ``end`` and delayed the end of the read's pulse, so the half-selected bitlines took more (0.704 mW), and was not kept either.
+
+Power attempt 12
+   The pulse enable's inverter shrank from 3.0/6.0 to 2.0/4.0 um and the pa predecoders' NAND3 gates from 2.5/1.7 to 1.68/1.26 um, and the ra and wd drivers went from buf_2 to buf_1. Alone on top of attempt 10 this gave 0.697 mW (``macro``, tt, commit f785e52). About half of the saving is in the array: the slower pa edge makes the wordline rise a little later while a read's pulse still ends at the same time, so the half-selected bitlines took 1.28 pJ a read against 1.42 pJ, and the split fell from 244 to 218 mV at tt and from 201 to 176 mV at ss (same runs). The controller flow closed with 0.0015 ns of setup slack at the slow corner. Resizing the row nand and the wordline driver as well gave 0.689 mW, but five of its sizes lie outside the model's fitted table and its split at ss fell to 174 mV, so it was not kept. A clkbuf_4 on pre_b saves 0.04 pJ a cycle in a deck of its own, but leaves pre_b at 98 % of vdd only 1.27 ns after the falling edge at ss against 0.72 ns, and was not kept.
+
+Power attempt 13, not kept
+   All three replica cells were made to discharge in writes as well, and the write legs widened from 1.0 to 2.0 um and the write driver's pull-down stack from 2.0 to 3.0 um so that the far cell still flips in time at sf. The write's half-selected swing at tt fell from 1506 to 1223 mV and its energy from 2.57 to 2.17 pJ, but the wider write path took 0.35 pJ back in the write drivers, wen and wsel, and the power row moved only from 0.716 to 0.713 mW (``macro``, tt, commit 12596f6 on attempt 10). The smallest write margin over 100 seeds at sf fell from 149 to 132 ps at -40 C and from 119 to 109 ps at 105 C (``write``, sf, same commits). Ending the write's pulse through the pb lines as a read's is ended left under 100 ps there, because the far cell needs about 180 ps after its wordline rises at sf and 105 C. A 0.3 % gain for 10 ps of the write's margin and a wider drawn write path was not worth keeping.
+
+Attempts 10 to 12 together
+   With attempts 10, 11 and 12 the power row is 0.671 mW at tt, a read taking 6.93 pJ and a write 6.49 pJ (``macro``, tt, commit c6e5012, and ``doc/power.md`` from the same run). It is still 0.071 mW over the row and 0.13 mW over the 0.54 mW that leaves room for later blocks. The half-selected bitlines take 3.75 pJ of the 13.43 pJ of a read and a write, the sense amplifiers of bits 0 to 6 1.34 pJ and pre_b 1.20 pJ. The write's half-selected swing of 1455 mV is set by the far cell's write time at sf and 105 C, not by the replica, and each further cut found here trades the split at ss or the write's margin at sf for a few tenths of a picojoule. The row stays in ``signoff/pending``.

@@ -218,8 +218,8 @@ xtp2 tp1 tp2 vdd vss row_decoder_inv wn=0.42 wp=0.84 l=0.28
 * read-leg release
 * rsel_off closes the read legs through the controller once the sense amplifier has
 * started, and holds them shut until wl_en falls. wl_en gates it as well as rd,
-* because the chain still stands high from a write's replica discharge when rd
-* rises in the low phase before a read.
+* because after a read the chain takes several stages to reset once wl_en has
+* fallen, and rd can rise early in the low phase before the next read.
 * three in series, 0.84 um for the 2.5 um of gate of xro
 xro_b tp2 rd wl_en rsel_off_b vdd vss row_decoder_nand3 wn=0.84 wp=0.84
 * about the kit's inv_1 with the faster standard-threshold PMOS; drives 16 cell pitches

@@ -127,7 +127,7 @@ The specification names an NMOS 8:1 column mux. An NMOS leg cannot pass a small 
 
 Logical row r (addr[6:3]) drives physical wordline bitrev4(r), and bit b of a word is physical column 8b + addr[2:0] (the de-sequenced wordline and interval bitline decoding of the crosstalk reference below). Words whose addresses differ only in the lowest row bit sit on wordlines eight rows apart, and the eight bits of one word sit eight columns apart. Words that differ only in addr[2:0] share a row and sit in adjacent columns: 0x7E and 0x7F are columns 62 and 63 of row 15. The critical cell is physical row 15, column 63 (address 0x7F, bit 7), farthest from both the wordline driver and the sense amplifier, The macro bench reads a 1 from it while 0x7E holds a 1, so that the neighbour's falling line lies beside its high bitline. Column 63 has no neighbour beyond its blb, so the bench also reads a 1 and a 0 from 0x7E between a column 61 holding 1 and a column 63 holding 0, and the split row takes the smallest of the four reads.
 
-The pulse that opens the wordline ends when a replica column, four cells on a replica bitline of sixteen cell loads, has discharged that bitline. Three of the cells act in reads only, through the read-enable, so a write's pulse is timed by one cell and lasts about half as long again as a read's. A chain of sixteen inverters from the replica bitline fires sae, which holds until wl_en falls with the clock, so no decision of a sense amplifier is cut short. The read legs are still open when sae rises, so the input pair's kickback is shared between read line and bitline, and six stages later rsel_off closes them through the controller (in reads only, and only while wl_en is high).
+The pulse that opens the wordline ends when a replica column, three cells on a replica bitline of sixteen cell loads, has discharged that bitline. Two of the cells act in every access and one in reads only, through the read-enable, so a write's pulse lasts about half as long again as a read's. In a read the replica bitline's fall also raises `end`, a NOR of the replica bitline and the read enable, which takes the selected pb predecoder line down and so ends a read's pulse two gate delays sooner than the pulse enable would. A chain of four taps from `end`, the middle two with long channels for the delay of sixteen minimum inverters, fires sae, which holds until wl_en falls with the clock, so no decision of a sense amplifier is cut short. The read legs are still open when sae rises, so the input pair's kickback is shared between read line and bitline, and two stages later rsel_off closes them through the controller (in reads only, and only while wl_en is high). In writes the chain stays still.
 
 ## Use
 

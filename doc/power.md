@@ -10,10 +10,10 @@ Beside each simulated figure stands C times swing times vdd from the netlist, fo
 
 | Item | Value |
 |---|---|
-| Command | `signoff sim signoff/sram128x8.toml macro --corner tt --out build/power/run` |
-| Folder | `build/power/run/spec/macro/tt` |
+| Command | `signoff sim signoff/sram128x8.toml macro --corner tt --out build/v/m_tt` |
+| Folder | `build/v/m_tt/spec/macro/tt` |
 | Corner | tt, 1.8 V, 27 C |
-| Commit | 2211223 |
+| Commit | c6e5012 |
 | Source | extracted column 63 in the whole circuit, the rest from schematics |
 
 ## Consumers
@@ -31,7 +31,7 @@ Beside each simulated figure stands C times swing times vdd from the netlist, fo
 | Wordlines and row drivers | vdd_dec | row nands and wordline drivers with the wordlines they charge |
 | Replica row | vdd_dec | replica wordline driver and its 8 sections |
 | Replica column | vdd_dec | replica bitline precharge and replica cells |
-| Tap chain | vdd_dec | 16 sense-enable taps and the 6 stages of the read-leg release delay |
+| Tap chain | vdd_dec | read_b, end, the sense-enable taps and the read-leg release delay |
 | rsel_off and its driver | vdd_dec | rsel_off nand and inverter |
 | sae and its driver | vdd_dec | sae nand and inverter |
 | Controller latches | vdd_ctrl | input latches of address, en, we and din |
@@ -51,39 +51,39 @@ Beside each simulated figure stands C times swing times vdd from the netlist, fo
 
 | Consumer | Supply | Read (pJ) | Write (pJ) | Read, C·swing·vdd (pJ) | Write, C·swing·vdd (pJ) |
 |---|---|---:|---:|---:|---:|
-| Selected bitlines | vdd_array | 0.266 | 0.599 | 0.291 | 0.607 |
-| Half-selected bitlines | vdd_array | 1.839 | 3.004 | 1.849 | 3.032 |
-| Cells of rows 11 and 15 | vdd_array | 0.000 | 0.079 | not estimated | not estimated |
-| **vdd_array** | | **2.105** | **3.682** | | |
-| Write drivers of bits 0 to 6 | vdd_periph | 0.023 | 0.406 | 0.000 | 0.341 |
-| Read lines of bits 0 to 6 | vdd_periph | -0.005 | 0.000 | 0.531 | 0.003 |
-| Sense amplifiers of bits 0 to 6 | vdd_periph | 1.633 | 0.003 | 0.653 | 0.000 |
-| Bit 7 in the drawn column | vdd_periph | 0.447 | 0.079 | 0.370 | 0.065 |
-| **vdd_periph** | | **2.098** | **0.489** | | |
-| Predecoders | vdd_dec | 0.383 | 0.380 | 0.262 | 0.258 |
-| Wordlines and row drivers | vdd_dec | 0.532 | 0.579 | 0.563 | 0.562 |
-| Replica row | vdd_dec | 0.137 | 0.136 | 0.115 | 0.115 |
-| Replica column | vdd_dec | 0.084 | 0.082 | 0.063 | 0.063 |
-| Tap chain | vdd_dec | 0.245 | 0.245 | 0.179 | 0.179 |
-| rsel_off and its driver | vdd_dec | 0.185 | 0.001 | 0.147 | 0.000 |
-| sae and its driver | vdd_dec | 0.564 | -0.001 | 0.426 | 0.000 |
-| **vdd_dec** | | **2.130** | **1.422** | | |
-| Controller latches | vdd_ctrl | 0.284 | 0.212 | not estimated | not estimated |
-| Controller clock gates | vdd_ctrl | 0.046 | 0.111 | not estimated | not estimated |
-| Controller logic | vdd_ctrl | 0.101 | 0.087 | not estimated | not estimated |
-| ra lines and drivers | vdd_ctrl | 0.010 | 0.010 | 0.002 | 0.002 |
-| wl_en and its driver | vdd_ctrl | 0.146 | 0.144 | 0.047 | 0.047 |
-| rd and its driver | vdd_ctrl | 0.000 | 0.025 | 0.000 | 0.020 |
-| pre_b and its clock buffer | vdd_ctrl | 0.615 | 0.620 | 0.509 | 0.509 |
-| wsel lines and drivers | vdd_ctrl | 0.184 | 0.154 | 0.164 | 0.070 |
-| rsel_b lines and drivers | vdd_ctrl | 0.290 | 0.000 | 0.269 | 0.000 |
-| Read-window gates | vdd_ctrl | 0.418 | -0.001 | 0.495 | 0.000 |
+| Selected bitlines | vdd_array | 0.220 | 0.619 | 0.231 | 0.614 |
+| Half-selected bitlines | vdd_array | 1.263 | 2.485 | 1.256 | 2.525 |
+| Cells of rows 11 and 15 | vdd_array | 0.000 | 0.077 | not estimated | not estimated |
+| **vdd_array** | | **1.483** | **3.182** | | |
+| Write drivers of bits 0 to 6 | vdd_periph | 0.024 | 0.404 | 0.000 | 0.341 |
+| Read lines of bits 0 to 6 | vdd_periph | -0.041 | 0.000 | 0.331 | 0.002 |
+| Sense amplifiers of bits 0 to 6 | vdd_periph | 1.339 | 0.002 | 0.515 | 0.000 |
+| Bit 7 in the drawn column | vdd_periph | 0.378 | 0.079 | 0.299 | 0.065 |
+| **vdd_periph** | | **1.701** | **0.484** | | |
+| Predecoders | vdd_dec | 0.413 | 0.327 | 0.275 | 0.229 |
+| Wordlines and row drivers | vdd_dec | 0.515 | 0.561 | 0.563 | 0.562 |
+| Replica row | vdd_dec | 0.134 | 0.134 | 0.113 | 0.113 |
+| Replica column | vdd_dec | 0.096 | 0.087 | 0.075 | 0.075 |
+| Tap chain | vdd_dec | 0.225 | 0.002 | 0.158 | 0.000 |
+| rsel_off and its driver | vdd_dec | 0.095 | -0.002 | 0.076 | 0.000 |
+| sae and its driver | vdd_dec | 0.447 | -0.003 | 0.362 | 0.000 |
+| **vdd_dec** | | **1.925** | **1.106** | | |
+| Controller latches | vdd_ctrl | 0.282 | 0.211 | not estimated | not estimated |
+| Controller clock gates | vdd_ctrl | 0.032 | 0.097 | not estimated | not estimated |
+| Controller logic | vdd_ctrl | 0.091 | 0.083 | not estimated | not estimated |
+| ra lines and drivers | vdd_ctrl | 0.005 | 0.005 | 0.002 | 0.002 |
+| wl_en and its driver | vdd_ctrl | 0.098 | 0.097 | 0.045 | 0.045 |
+| rd and its driver | vdd_ctrl | -0.002 | 0.019 | 0.000 | 0.014 |
+| pre_b and its clock buffer | vdd_ctrl | 0.599 | 0.605 | 0.497 | 0.497 |
+| wsel lines and drivers | vdd_ctrl | 0.174 | 0.122 | 0.164 | 0.070 |
+| rsel_b lines and drivers | vdd_ctrl | 0.270 | 0.000 | 0.269 | 0.000 |
+| Read-window gates | vdd_ctrl | 0.072 | -0.001 | 0.070 | 0.000 |
 | wen and its driver | vdd_ctrl | 0.000 | 0.443 | 0.000 | 0.326 |
-| wd lines and drivers | vdd_ctrl | 0.270 | 0.050 | 0.169 | 0.036 |
-| **vdd_ctrl** | | **2.366** | **1.856** | | |
-| **Total** | | **8.700** | **7.449** | | |
+| wd lines and drivers | vdd_ctrl | 0.202 | 0.040 | 0.168 | 0.036 |
+| **vdd_ctrl** | | **1.823** | **1.722** | | |
+| **Total** | | **6.933** | **6.493** | | |
 
-Read and write alternating at 100 MHz draw 0.807 mW (`power_mw` of the same run), against at most 0.6 mW in the specification.
+Read and write alternating at 100 MHz draw 0.671 mW (`power_mw` of the same run), against at most 0.6 mW in the specification.
 
 The read lines' figure is the net charge that their precharge draws over a cycle. By charge balance it equals what the lines pass to the bitlines through the read legs, because the charge that the input pair's kickback takes from a line comes back to it when the sense amplifier resets. The lines' dip therefore costs its energy in the sense amplifiers' row and the bitlines' rows, and a small negative figure means that the bitlines gave the read lines charge.
 
@@ -93,10 +93,10 @@ The controller's latches, clock gates and logic and the cells have no estimate, 
 
 | Lines | Read (mV) | Write (mV) |
 |---|---:|---:|
-| Half-selected bitline that falls | 1066 | 1748 |
-| Both bitlines of a selected column together | 1176 | 2452 |
-| Read line | 685 | 4 |
+| Half-selected bitline that falls | 724 | 1455 |
+| Both bitlines of a selected column together | 932 | 2479 |
+| Read line | 536 | 4 |
 
 ## Where the next picojoule is
 
-A read and a write together take 16.15 pJ. At most 0.6 mW allows 12.00 pJ, so 4.15 pJ must go. The largest consumer is the half-selected bitlines, with 4.84 pJ of a read and a write together (30 % of the total), followed by the sense amplifiers of bits 0 to 6 (1.64 pJ) and the pre_b and its clock buffer (1.23 pJ). Of those 4.84 pJ, 1.84 pJ fall in the read and 3.00 pJ in the write. A half-selected column's falling bitline swings 1748 mV in a write against 1066 mV in a read, so the length of the wordline pulse sets most of that energy. C·swing·vdd accounts for 101 % of the half-selected bitlines, so their energy is the charge of the lines themselves and only less capacitance or less swing will lower it. C·swing·vdd accounts for only 40 % of the sense amplifiers of bits 0 to 6, so most of their energy goes into crossover current and nodes that the estimate leaves out. The controller's latches, clock gates and logic take 0.84 pJ together.
+A read and a write together take 13.43 pJ. At most 0.6 mW allows 12.00 pJ, so 1.43 pJ must go. The largest consumer is the half-selected bitlines, with 3.75 pJ of a read and a write together (28 % of the total), followed by the sense amplifiers of bits 0 to 6 (1.34 pJ) and the pre_b and its clock buffer (1.20 pJ). Of those 3.75 pJ, 1.26 pJ fall in the read and 2.49 pJ in the write. A half-selected column's falling bitline swings 1455 mV in a write against 724 mV in a read, so the length of the wordline pulse sets most of that energy. C·swing·vdd accounts for 101 % of the half-selected bitlines, so their energy is the charge of the lines themselves and only less capacitance or less swing will lower it. C·swing·vdd accounts for only 38 % of the sense amplifiers of bits 0 to 6, so most of their energy goes into crossover current and nodes that the estimate leaves out. The controller's latches, clock gates and logic take 0.80 pJ together.
