@@ -131,7 +131,7 @@ The first cut was then reviewed by reading its netlists and benches and by runni
      - The logic_bench and logic_reset rows (ctrl_bench). The planted fault ``tests/faults/controller_wen_ungated.patch`` must fail logic_bench.
    * - V13
      - The read-leg gates missed setup by 0.65 ns at the slow Liberty corner of the controller's flow.
-     - rsel_b is driven by a nand2_8 from one inverter on rsel_off and an and2 of clk, column and rd, and abc may not use cells with inverted inputs.
+     - rsel_b was driven by a nand2_8 from one inverter on rsel_off and an and2 of clk, column and rd, and abc may not use cells with inverted inputs. Since power attempt 10 (design notes) it is an inv_4 behind an and3_1 of clk, column and rd and the read window, sized for the lines of the 2.32 um pitch.
      - The logic_setup_slack row: -0.0075 ns after three attempts; the fourth, a stronger rsel_off driver in the row decoder gated by rd and the constraint taking rsel_off at that driver's input, gave +0.054 ns (``ctrl_flow``). The read legs now close 0.09 ns earlier at tt and the split there fell from 216 to 202 mV (whole circuit, extracted column).
    * - V14
      - One of five mismatch samples at sf, 1.62 V and 105 C failed to write the far cell of the drawn column in the first run of ``make vmin``. The second run, with other draws on the next controller, and the third, on the rd-gated rsel_off driver, did not repeat it; in the third, every sample at sf and 105 C writes down to 1.32 V.
@@ -153,7 +153,7 @@ The whole circuit was reviewed again after the specification was built, by readi
      - Test or run
    * - V15
      - Column 63's StrongARM decided only 0.14 to 0.16 ns before its fixed sae pulse of seven chain stages ended, at tt, ss and sf (macro, commit 2ceb0ec). The read legs closed before sae, so the read lines floated on about 27 fF, and the input pair's kickback dragged them to 1.12 and 0.99 V at ss, where the pair has little overdrive left. In ``make vmin`` bit 7 read wrong at 1.42 V at sf in 3 of 5 samples.
-     - sae is the sixteenth chain stage AND rd AND wl_en, so it holds until the clock falls, and no decision is cut short. The read legs close six chain stages after sae (rsel_off from a NAND3 of that tap, rd and wl_en), so the kickback is shared between read line and bitline while the pair decides. At ss the read lines stand near 1.35 and 1.2 V at the decision, against 1.12 and 0.99 V before (macro, ss, waveforms). The cost is the read lines' common-mode drag after the decision, which the precharge restores (``rl_cm_drop_mv`` 577 mV at tt against 153 mV).
+     - sae is the last tap of the sense-enable chain AND rd AND wl_en, so it holds until the clock falls, and no decision is cut short. The read legs close a few chain stages after sae (rsel_off from a NAND3 of a later tap, rd and wl_en; six stages when this was found, two since power attempt 10), so the kickback is shared between read line and bitline while the pair decides. At ss the read lines stand near 1.35 and 1.2 V at the decision, against 1.12 and 0.99 V before (macro, ss, waveforms). The cost is the read lines' common-mode drag after the decision, which the precharge restores (``rl_cm_drop_mv`` 577 mV at tt against 153 mV).
      - The macro bench prints ``sense_decision_ns`` (sae's rise to the slowest StrongARM output's fall, every bit of every read) and ``sense_margin_ns`` (that decision to sae's fall) at every corner, and the project row ``sense_margin`` holds the margin at 1 ns or more. ``make margin`` prints both for each of 160 mismatch samples at ss and sf, -40 and 105 C, 1.62 and 1.52 V. The offset bench (V19) decides in the same conditions.
    * - V17
      - rsel_off pulsed in the low phase after every write that a read followed, because rd rose as the latches opened while ts4 still stood high from the write's replica discharge (macro, tt). The decoder bench ran a read and then a write, so it never saw this.
@@ -165,7 +165,7 @@ The whole circuit was reviewed again after the specification was built, by readi
      - ``tests/test_make_sram.py``.
    * - V19
      - The offset bench tied rsel_b low and held the bitlines through 100 kOhm, where a read never senses, and the model bench measured its own offset on a netlist cut to the sense amplifier.
-     - ``benches/column_offset.sp`` sets the bitlines to the split and lets them float, as after the wordline's fall, drives sae through the row decoder's own output inverter into the load of the whole line, and closes the read legs after sae through a pull-up like the controller's nand2_8, with the edges and common mode of the macro bench at tt. Both configurations and the model bench run this deck, and nine bisection steps over 48 mV either side resolve the offset to 0.1 mV in about 2 s a run, against 8.7 s.
+     - ``benches/column_offset.sp`` sets the bitlines to the split and lets them float, as after the wordline's fall, drives sae through the row decoder's own output inverter into the load of the whole line, and closes the read legs after sae through a pull-up like the controller's rsel_b driver (a nand2_8 then, an inv_4 since power attempt 10), with the edges and common mode of the macro bench at tt. Both configurations and the model bench run this deck, and nine bisection steps over 48 mV either side resolve the offset to 0.1 mV in about 2 s a run, against 8.7 s.
      - The rows ``sa_offset_sigma`` (both configurations) and ``sa_offset_mean`` (at most 5 mV either way). At fs the extracted column gives 7.42 mV sigma and +0.72 mV mean, at tt 6.65 and -0.08 mV (``signoff sim signoff/column.toml offset``, 40 seeds).
    * - V20
      - The read-failure probability took the nominal split against the sense amplifier's offset and noise, and left out the spread of the split from the read cell's own mismatch.

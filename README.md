@@ -67,7 +67,7 @@ The macro bench at each corner, from the same runs (times from the clock's risin
 | ff | 1.30 | 427 | 0.40 / 0.58 | 0.90 | 1.21 | 0.14 | 4.31 | 0.205 | 1406 | 796 / 782 |
 | fs | 1.66 | 331 | 0.50 / 0.72 | 1.15 | 1.52 | 0.19 | 4.09 | 0.264 | 1165 | 781 / 768 |
 
-At tt a read takes 8.70 pJ and a write 7.45 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.807 mW. By supply group, per read and per write: array 2.11 and 3.68 pJ, sense amplifiers and write drivers 2.10 and 0.49 pJ, row decoder 2.13 and 1.42 pJ, controller 2.37 and 1.86 pJ. `doc/power.md` (`make power`) splits these further by consumer. Against the 7.43 um cell (0.839 mW, commit 8cbeef3) the decoder and the controller spend 0.6 pJ less a read and 0.5 pJ less a write, but the array 0.48 pJ more a read: the lighter wordline reaches the far cells sooner while its pulse still ends a fixed path after the replica bitline trips, so the split and the half-selected swing grew at every corner. The half-selected bitlines take 4.84 pJ of the 16.15 pJ of a read and a write, the sense amplifiers' kickback and inner nodes most of their 2.1 pJ a read, and pre_b 1.23 pJ. The attempts at the power row and what the next one needs are in `doc/design_notes.rst`.
+At tt a read takes 6.93 pJ and a write 6.49 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.671 mW (`signoff sim signoff/sram128x8.toml macro --corner tt` at commit c6e5012, extracted column in the whole circuit). By supply group, per read and per write: array 1.48 and 3.18 pJ, sense amplifiers and write drivers 1.70 and 0.48 pJ, row decoder 1.93 and 1.11 pJ, controller 1.82 and 1.72 pJ. `doc/power.md` (`make power`, from the same run) splits these further by consumer. Against the first circuit with the cell at the array pitch (0.807 mW, commit 98d505c) a read's wordline pulse now ends through the pb predecoders two gate delays sooner, the sense amplifiers' input pair and latch are narrower, the sense-enable chain has four taps instead of sixteen, and the predecoders and the controller's drivers are sized for the lighter lines. The half-selected bitlines still take 3.75 pJ of the 13.43 pJ of a read and a write, most of it in the write, whose pulse the far cell's write time at sf and 105 C sets; the sense amplifiers of bits 0 to 6 take 1.34 pJ and pre_b 1.20 pJ. The row is missed by 0.071 mW and stays in `signoff/pending`. The thirteen attempts at it and what each gave are in `doc/design_notes.rst`.
 
 The model bench (same runs) predicts the split at every corner from alpha-power fits, extracted loads, the sense amplifier's offset (20 seeds of the offset bench's own deck) and its noise (an estimate from `.noise`), all simulated in the same run, and simulates the split itself on the whole circuit, in two cycles from stored words: the far cell of column 63 read as 0, then its cell in row 11 read as 1, each with column 62 beside it holding the same bit. The read-failure probability adds the spread of the split from the read cell's own threshold mismatch, by the kit's formula, to the offset and the noise; it does not cover a read still undecided when sae falls with the clock, which the sense margin above bounds.
 

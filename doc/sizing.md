@@ -20,20 +20,20 @@ except the built column, which is read from the netlists in spice/.
 | last driver PMOS width for 0.4 ns, equation (2) (um) | 2.10 | 2.52 | 2.10 | 1.68 | 2.10 |
 | optimum fanout of the driver chain | 3.17 | 3.22 | 3.18 | 3.13 | 3.16 |
 | bitline load, equation (4) with 16 cells and periphery (fF) | 15.1 | 15.7 | 15.7 | 14.4 | 14.3 |
-| read line, eight legs, sense amplifier and wire (fF) | 27.3 | 27.4 | 26.9 | 27.0 | 27.5 |
-| selected read path, bitline and read line (fF) | 42.3 | 43.1 | 42.7 | 41.5 | 41.9 |
+| read line, eight legs, sense amplifier and wire (fF) | 21.0 | 21.3 | 20.7 | 20.7 | 21.3 |
+| selected read path, bitline and read line (fF) | 36.1 | 36.9 | 36.4 | 35.2 | 35.6 |
 | cell read current (uA) | 118 | 67 | 93 | 191 | 136 |
-| time to a 120 mV split, equation (5) (ps) | 43 | 77 | 55 | 26 | 37 |
-| time to a 180 mV split, equation (5) (ps) | 65 | 116 | 83 | 39 | 55 |
-| chain inverter delay, equation (2) with a real edge (ps) | 28.8 | 41.7 | 35.7 | 19.8 | 24.8 |
-| 180 mV window in chain inverters | 2.3 | 2.8 | 2.3 | 2.0 | 2.2 |
-| trip level of the pulse gate on the replica bitline (mV) | 899 | 847 | 854 | 966 | 983 |
-| wordline pulse, replica trip plus gate delays (ps) | 95 | 141 | 113 | 65 | 84 |
-| split left on the read path once shared (mV) | 263 | 219 | 246 | 299 | 273 |
-| read-line settling to 5 % after the wordline falls (ps) | 83 | 108 | 87 | 66 | 81 |
-| half-selected bitline swing, cell current times pulse over the bitline (mV) | 741 | 602 | 666 | 859 | 799 |
+| time to a 120 mV split, equation (5) (ps) | 37 | 66 | 47 | 22 | 31 |
+| time to a 180 mV split, equation (5) (ps) | 55 | 99 | 71 | 33 | 47 |
+| chain inverter delay, equation (2) with a real edge (ps) | 16.5 | 25.3 | 21.3 | 11.6 | 13.8 |
+| 180 mV window in chain inverters | 3.3 | 3.9 | 3.3 | 2.9 | 3.4 |
+| trip level of the pulse gate on the replica bitline (mV) | 969 | 898 | 874 | 1071 | 1112 |
+| wordline pulse, replica trip plus gate delays (ps) | 71 | 110 | 85 | 48 | 62 |
+| split left on the read path once shared (mV) | 232 | 199 | 217 | 259 | 236 |
+| read-line settling to 5 % after the wordline falls (ps) | 75 | 98 | 78 | 60 | 74 |
+| half-selected bitline swing, cell current times pulse over the bitline (mV) | 555 | 469 | 502 | 632 | 586 |
 | wordline power, equation (3) (uW) | 45.6 | 36.9 | 36.9 | 55.2 | 55.2 |
-| bitline power, equation (6) at one access in two (uW) | 76 | 59 | 64 | 91 | 86 |
+| bitline power, equation (6) at one access in two (uW) | 62 | 50 | 52 | 73 | 69 |
 
 ## Sizes
 
@@ -41,13 +41,13 @@ Each size the circuit sets, as its equation gives it at each corner and as built
 
 | size | tt | ss | sf | ff | fs | built |
 |---|---:|---:|---:|---:|---:|---:|
-| pulse-end replica cells | 20.5 | 7.1 | 14.8 | inf | 24.1 | 4.0 |
-| replica bitline capacitance (fF) | 19.5 | 19.9 | 20.1 | 19.0 | 18.8 | 19.5 |
-| sae tap, stages after the end tap | 6 | 6 | 6 | 7 | 7 | 16 |
+| pulse-end replica cells | 4.2 | 3.4 | 3.9 | 5.0 | 4.3 | 3.0 |
+| replica bitline capacitance (fF) | 23.2 | 23.6 | 23.8 | 22.8 | 22.5 | 23.2 |
+| sae tap, stages after the end tap | 6 | 5 | 5 | 7 | 7 | 4 |
 | wordline driver stages after the NAND2 | 3 | 3 | 3 | 3 | 3 | 1 |
 | bitline precharge PMOS width (um) | 0.08 | 0.11 | 0.08 | 0.06 | 0.08 | 0.42 |
-| read leg PMOS width (um) | 4.22 | 3.50 | 3.99 | 5.01 | 4.37 | 1.26 |
-| sense amplifier input pair width at its built length (um) | 1.61 | 1.61 | 1.61 | 1.61 | 1.61 | 6.00 |
+| read leg PMOS width (um) | 4.01 | 3.33 | 3.79 | 4.77 | 4.17 | 1.26 |
+| sense amplifier input pair width at its built length (um) | 1.61 | 1.61 | 1.61 | 1.61 | 1.61 | 4.00 |
 
 The equations behind the sizes:
 
