@@ -81,7 +81,7 @@ The model bench (same runs) predicts the split at every corner from alpha-power 
 
 The transistor split is the smaller of the two reads: the read of 0 at tt, ss and sf, the read of 1 at ff and fs.
 
-`make margin` (outside CI, `doc/margin.md`) writes 0xA5 over 0x5A into 0x7F on the whole circuit, reads it, writes 0x5A and reads it, so that the far cell of the drawn column is written and read in both polarities, with 20 mismatch samples at ss and sf, -40 and 105 C, 1.62 and 1.52 V. All 160 runs pass on the circuit of commit 2e2ff81, with the 7.43 um cell (written out at 792c615, which changes no circuit); On the cell at the array pitch only its 1.62 V half has been run (`scripts/margin.py --samples 20 --corners ss,sf --temps=-40,105 --supplies 1.62` at commit 64e2546, 80 runs, extracted column 63, output kept in `build/`): all 80 pass, with the longest decision 0.379 ns after sae (ss, 105 C), the smallest sense margin 3.41 ns (ss, 105 C) and the smallest write margin 0.257 ns (sf, 105 C). The 1.52 V half has not been run on it, and `doc/margin.md` below is still the old cell's. The longest decision is 0.455 ns after sae (ss, 105 C, 1.52 V), the smallest sense margin 2.99 ns (ss, -40 C, 1.52 V) and the smallest write margin 0.207 ns (sf, 105 C, 1.62 V). `make vmin` (`doc/vmin.md`) was not rerun on this circuit; its sweep is from commit b7bc047, on the pulsed sae and the two-cell write pulse.
+`make margin` (outside CI, `doc/margin.md`) writes 0xA5 over 0x5A into 0x7F on the whole circuit, reads it, writes 0x5A and reads it, so that the far cell of the drawn column is written and read in both polarities, with 20 mismatch samples at ss and sf, -40 and 105 C, 1.62 and 1.52 V. All 160 runs pass on the circuit of commit 54a52ae (extracted column 63, 39 minutes on 8 cores). The longest decision is 0.573 ns after sae (ss, 105 C, 1.52 V), the smallest sense margin 3.04 ns (ss, -40 C, 1.52 V) and the smallest write margin 0.096 ns (sf, 105 C, 1.52 V); at 1.62 V the smallest write margin is 0.098 ns (sf, 105 C). Against the circuit of commit 64e2546 the narrower input pair decides up to 0.1 ns later and the write margin at sf and 105 C fell from 0.257 to 0.098 ns, mostly because two replica cells now time a write's pulse instead of one (power attempt 10, which left 119 ps as the smallest margin of the write bench's 100 seeds at sf and 105 C), and the slower pa predecoders of attempt 12 start the wordline a little later (111 ps on the same bench). `make vmin` (`doc/vmin.md`) was not rerun on this circuit; its sweep is from commit b7bc047, on the pulsed sae and the two-cell write pulse.
 
 ### Layout
 
