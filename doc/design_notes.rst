@@ -177,3 +177,6 @@ Power attempt 13, not kept
 
 Attempts 10 to 12 together
    With attempts 10, 11 and 12 the power row is 0.671 mW at tt, a read taking 6.93 pJ and a write 6.49 pJ (``macro``, tt, commit c6e5012, and ``doc/power.md`` from the same run). It is still 0.071 mW over the row and 0.13 mW over the 0.54 mW that leaves room for later blocks. The half-selected bitlines take 3.75 pJ of the 13.43 pJ of a read and a write, the sense amplifiers of bits 0 to 6 1.34 pJ and pre_b 1.20 pJ. The write's half-selected swing of 1455 mV is set by the far cell's write time at sf and 105 C, not by the replica, and each further cut found here trades the split at ss or the write's margin at sf for a few tenths of a picojoule. The row stays in ``signoff/pending``.
+
+Model bench without a regeneration figure at sf
+   The first clean-clone CI run after attempts 10 to 12 (commit aafc2a3, 8 cores) failed at the model bench at sf. Its regeneration deck, which raises sae on a sense amplifier with 1 mV between its inputs and times the latch outputs' gap from 2 % to 20 % of vdd, ran for 2 ns, and at sf and -40 C the gap reached 20 % only at 2.14 ns. Both outputs hang near 0.7 V, where the slow NMOS and the fast PMOS of the latch leave little gain, and the time constant is 493 ps. It was 475 ps with the old 6.0 um pair, 4.0 um latch NMOS and 4.0 um tail, which decided in 1.63 ns and so stayed inside the window (the same deck run by hand with the sizes changed). The model_split_agreement row therefore had no value at sf, and the planted pair-length fault, which must fail that row, could catch nothing. The deck now runs for 4 ns. In a read the split at sae is at least 186 mV (macro, ss), the slowest decision with mismatch is 0.573 ns after sae and the sense margin at least 3.04 ns (``make margin``), so the slow regeneration of a split near zero costs no read. At sf sae stays high for about 4.0 ns (decision 0.37 ns plus sense margin 3.69 ns, macro, sf, commit c6e5012), so even a 1 mV split, deciding 2.0 ns after sae, is decided before sae falls. With the longer window the model bench gives 3.2 % at sf (``signoff sim signoff/sram128x8.toml model --corner sf``).

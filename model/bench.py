@@ -291,7 +291,10 @@ def sense_deck(ctx, common_mode, decision_level):
 
 
 def regeneration_deck(ctx, common_mode):
-    """sae rises with a 1 mV split on the inputs; the latch's imbalance grows as exp(t / tau)."""
+    """sae rises with a 1 mV split on the inputs; the latch's imbalance grows as exp(t / tau).
+
+    At sf and -40 C tau is near 0.5 ns, so 1 mV needs about 2 ns to reach a fifth of vdd and the
+    transient runs for 4 ns."""
     vdd = ctx["vdd"]
     lines = ["sense amplifier: regeneration time constant",
              f".include {ctx['header']}", f".include {ctx['netlist']}",
@@ -299,7 +302,7 @@ def regeneration_deck(ctx, common_mode):
              f"vl rbl 0 {common_mode + 0.0005:.6g}", f"vr rblb 0 {common_mode - 0.0005:.6g}",
              "xsa rbl rblb sae pre_b dout vdd 0 sense_amp", "cdout dout 0 20f",
              ".ic v(xsa.q)=0 v(xsa.qb)={vdd}",
-             ".control", "tran 1p 2n",
+             ".control", "tran 1p 4n",
              "let gap = abs(v(xsa.ol) - v(xsa.or))",
              f"meas tran early when gap={0.02 * vdd:.4g} rise=1",
              f"meas tran late when gap={0.2 * vdd:.4g} rise=1",
