@@ -32,40 +32,40 @@ Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| read access, clock edge to dout | at most 4 ns | 2.76 ns | ss | extracted column in the whole circuit | met |
-| bitline split at sense enable, 15 cells opposite, neighbour column against it | at least 120 mV | 246 mV | ss | extracted column in the whole circuit | met |
-| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.807 mW | tt | extracted column in the whole circuit | missed, pending |
+| read access, clock edge to dout | at most 4 ns | 2.89 ns | ss | extracted column in the whole circuit | met |
+| bitline split at sense enable, 15 cells opposite, neighbour column against it | at least 120 mV | 187 mV | ss | extracted column in the whole circuit | met |
+| average power, read and write alternating at 100 MHz | at most 0.6 mW | 0.671 mW | tt | extracted column in the whole circuit | missed, pending |
 | function, whole circuit at 0x7F and at 0x6A and 0x7B, every corner (bit errors) | 0 | 0 | all | extracted column in the whole circuit | met |
 | function, longer pattern at tt (bit errors) | 0 | 0 | tt | extracted column in the whole circuit | met |
 | dout held through writes and idle cycles (errors) | 0 | 0 | all | extracted column in the whole circuit | met |
-| sense decision to sae's fall, every bit of every read (project row) | at least 1 ns | 3.43 ns | ss | extracted column in the whole circuit | met |
-| sense amplifier offset sigma, 40 seeds, in a read's conditions | at most 10 mV | 6.07 mV | fs | extracted column (both configurations) | met |
-| sense amplifier offset mean, 40 seeds (project row) | -5 to 5 mV | -1.46 mV | ss | extracted column | met |
+| sense decision to sae's fall, every bit of every read (project row) | at least 1 ns | 3.36 ns | ss | extracted column in the whole circuit | met |
+| sense amplifier offset sigma, 40 seeds, in a read's conditions | at most 10 mV | 7.60 mV | fs | extracted column (both configurations) | met |
+| sense amplifier offset mean, 40 seeds (project row) | -5 to 5 mV | 1.92 mV | fs | extracted column | met |
 | write flips within the wordline pulse, 100 seeds, -40 C | all | all | sf | extracted column | met |
 | write flips within the wordline pulse, 100 seeds, 105 C (project row) | all | all | sf | extracted column | met |
-| storage-node rise in a read | at most 350 mV | 148 mV | fs | extracted column | met |
+| storage-node rise in a read | at most 350 mV | 134 mV | fs | extracted column | met |
 | read SNM at 1.62 V, mean of 40 seeds | at least 50 mV | 328 mV | fs | schematic cell (DC, which a capacitance-only extraction does not change) | met |
 | read SNM sigma at 1.62 V, 40 seeds | at most 190 mV | 12.7 mV | fs | schematic cell (DC) | met |
 | model against transistors on split | within 15 % | 10.9 % | fs | model against the whole circuit with the extracted column | met |
 | controller testbench against the behavioural array (failures) | 0 | 0 | | gate-level netlist in Icarus | met |
 | unknown controller outputs after reset | 0 | 0 | | gate-level netlist in Icarus | met |
-| controller setup slack, slow and fast Liberty with 5 % derate | at least 0 | 0.054 ns | slow | OpenROAD flow, routed | met |
+| controller setup slack, slow and fast Liberty with 5 % derate | at least 0 | 0.0015 ns | slow | OpenROAD flow, routed | met |
 | controller hold slack | at least 0 | 0.31 ns | fast | OpenROAD flow, routed | met |
 | controller routing violations | 0 | 0 | | OpenROAD flow | met |
-| access, stretch | at most 3 ns | 2.76 ns | ss | extracted column in the whole circuit | met |
+| access, stretch | at most 3 ns | 2.89 ns | ss | extracted column in the whole circuit | met |
 | read-failure probability per access at 1.62 V, stretch | at most 1e-9 | 3.9e-122 | sf | model, with the read cell's mismatch | met |
 
-The decoder bench's rows (one wordline pulse in each cycle, sae in reads only, and rsel_off once in each read and never from a write's rising edge to the next read's, in a read, a write and a read) and the column and controller benches' rows are met at every corner. The drawn column (`signoff run signoff/column.toml`, same runs) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 171.6 fF of extracted wiring. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
+The decoder bench's rows (one wordline pulse in each cycle, sae in reads only, and rsel_off once in each read and never from a write's rising edge to the next read's, in a read, a write and a read) and the column and controller benches' rows are met at every corner. The drawn column (`signoff run signoff/column.toml`, same runs) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 168.3 fF of extracted wiring in 1357 um2. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
 
 The macro bench at each corner, from the same runs (times from the clock's rising edge; the decision and the sense margin are the worst over every bit of the bench's six reads, the write margin the smaller of its two writes of the far cell of column 63):
 
 | Corner | Access (ns) | Split (mV) | Far wordline rise / fall (ns) | sae (ns) | Read legs closed (ns) | Decision after sae (ns) | Sense margin (ns) | Write margin (ns) | Half-selected swing (mV) | Read lines after sae, dip / left (mV) |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---|
-| tt | 1.86 | 325 | 0.56 / 0.80 | 1.27 | 1.70 | 0.23 | 3.96 | 0.284 | 1066 | 674 / 662 |
-| ss | 2.76 | 246 | 0.81 / 1.15 | 1.86 | 2.49 | 0.38 | 3.43 | 0.388 | 820 | 570 / 559 |
-| sf | 2.25 | 288 | 0.65 / 0.93 | 1.51 | 2.03 | 0.29 | 3.73 | 0.328 | 918 | 556 / 544 |
-| ff | 1.30 | 427 | 0.40 / 0.58 | 0.90 | 1.21 | 0.14 | 4.31 | 0.205 | 1406 | 796 / 782 |
-| fs | 1.66 | 331 | 0.50 / 0.72 | 1.15 | 1.52 | 0.19 | 4.09 | 0.264 | 1165 | 781 / 768 |
+| tt | 1.93 | 226 | 0.54 / 0.72 | 1.26 | 1.74 | 0.29 | 3.95 | 0.154 | 724 | 559 / 545 |
+| ss | 2.89 | 187 | 0.79 / 1.06 | 1.85 | 2.57 | 0.49 | 3.36 | 0.183 | 602 | 481 / 469 |
+| sf | 2.35 | 205 | 0.63 / 0.85 | 1.51 | 2.06 | 0.37 | 3.69 | 0.166 | 639 | 470 / 457 |
+| ff | 1.32 | 262 | 0.39 / 0.52 | 0.88 | 1.24 | 0.18 | 4.34 | 0.122 | 847 | 634 / 619 |
+| fs | 1.72 | 237 | 0.49 / 0.65 | 1.14 | 1.58 | 0.25 | 4.07 | 0.142 | 796 | 645 / 631 |
 
 At tt a read takes 6.93 pJ and a write 6.49 pJ (means over the bench's reads and writes), so alternating at 100 MHz draws 0.671 mW (`signoff sim signoff/sram128x8.toml macro --corner tt` at commit c6e5012, extracted column in the whole circuit). By supply group, per read and per write: array 1.48 and 3.18 pJ, sense amplifiers and write drivers 1.70 and 0.48 pJ, row decoder 1.93 and 1.11 pJ, controller 1.82 and 1.72 pJ. `doc/power.md` (`make power`, from the same run) splits these further by consumer. Against the first circuit with the cell at the array pitch (0.807 mW, commit 98d505c) a read's wordline pulse now ends through the pb predecoders two gate delays sooner, the sense amplifiers' input pair and latch are narrower, the sense-enable chain has four taps instead of sixteen, and the predecoders and the controller's drivers are sized for the lighter lines. The half-selected bitlines still take 3.75 pJ of the 13.43 pJ of a read and a write, most of it in the write, whose pulse the far cell's write time at sf and 105 C sets; the sense amplifiers of bits 0 to 6 take 1.34 pJ and pre_b 1.20 pJ. The row is missed by 0.071 mW and stays in `signoff/pending`. The thirteen attempts at it and what each gave are in `doc/design_notes.rst`.
 
