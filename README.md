@@ -28,7 +28,7 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 ## Results
 
-Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`): commit f54629a on 8 cores, with the cell at the array pitch. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` (pins, timing, setup and hold, plots) is still the one made from the CI run of commit b33841e, with the 7.43 um cell, and has not been made again for the cell at the array pitch.
+Figures are from the sign-off runs that `.ci/run` made on a clean clone of commit 8a0f0cb on 2 cores (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`), with the cell at the array pitch and power attempts 10 to 12 of `doc/design_notes.rst`. The run of commit aafc2a3 on 8 cores, the same circuit, gave the same figures except at the model bench, which it could not finish at sf. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` (pins, timing, setup and hold, plots) is still the one made from the CI run of commit b33841e, with the 7.43 um cell, and has not been made again for the cell at the array pitch or the present circuit.
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -46,14 +46,14 @@ Figures are from the sign-off runs that `.ci/run` made on clean clones (`signoff
 | storage-node rise in a read | at most 350 mV | 134 mV | fs | extracted column | met |
 | read SNM at 1.62 V, mean of 40 seeds | at least 50 mV | 328 mV | fs | schematic cell (DC, which a capacitance-only extraction does not change) | met |
 | read SNM sigma at 1.62 V, 40 seeds | at most 190 mV | 12.7 mV | fs | schematic cell (DC) | met |
-| model against transistors on split | within 15 % | 10.9 % | fs | model against the whole circuit with the extracted column | met |
+| model against transistors on split | within 15 % | 8.7 % | fs | model against the whole circuit with the extracted column | met |
 | controller testbench against the behavioural array (failures) | 0 | 0 | | gate-level netlist in Icarus | met |
 | unknown controller outputs after reset | 0 | 0 | | gate-level netlist in Icarus | met |
 | controller setup slack, slow and fast Liberty with 5 % derate | at least 0 | 0.0015 ns | slow | OpenROAD flow, routed | met |
 | controller hold slack | at least 0 | 0.31 ns | fast | OpenROAD flow, routed | met |
 | controller routing violations | 0 | 0 | | OpenROAD flow | met |
 | access, stretch | at most 3 ns | 2.89 ns | ss | extracted column in the whole circuit | met |
-| read-failure probability per access at 1.62 V, stretch | at most 1e-9 | 3.9e-122 | sf | model, with the read cell's mismatch | met |
+| read-failure probability per access at 1.62 V, stretch | at most 1e-9 | 3.9e-92 | sf | model, with the read cell's mismatch | met |
 
 The decoder bench's rows (one wordline pulse in each cycle, sae in reads only, and rsel_off once in each read and never from a write's rising edge to the next read's, in a read, a write and a read) and the column and controller benches' rows are met at every corner. The drawn column (`signoff run signoff/column.toml`, same runs) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 168.3 fF of extracted wiring in 1357 um2. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
 
@@ -73,13 +73,13 @@ The model bench (same runs) predicts the split at every corner from alpha-power 
 
 | Corner | Model split (mV) | Transistor split (mV) | Error (%) | Offset mean / sigma (mV) | Cell split sigma, read of 0 / 1 (mV) | Noise (mV rms) | Read failure per access (log10) |
 |---|---:|---:|---:|---|---|---:|---:|
-| tt | 357 | 341 | 4.5 | -0.58 / 5.42 | 10.2 / 10.8 | 1.15 | -205 |
-| ss | 269 | 257 | 4.9 | -1.61 / 5.06 | 9.3 / 10.1 | 1.52 | -138 |
-| sf | 301 | 295 | 2.0 | -1.55 / 4.55 | 11.9 / 12.7 | 0.59 | -121 |
-| ff | 476 | 442 | 7.5 | 0.54 / 5.60 | 11.1 / 11.4 | 0.87 | -319 |
-| fs | 390 | 351 | 10.9 | 0.20 / 6.13 | 8.6 / 9.1 | 1.44 | -292 |
+| tt | 237 | 224 | 5.8 | 0.07 / 6.51 | 6.8 / 7.9 | 1.37 | -136 |
+| ss | 195 | 184 | 6.4 | -0.92 / 6.12 | 6.8 / 8.0 | 1.75 | -97 |
+| sf | 206 | 199 | 3.2 | -1.37 / 5.87 | 8.1 / 9.6 | 0.71 | -91 |
+| ff | 273 | 258 | 5.7 | 1.09 / 6.71 | 6.4 / 7.4 | 1.05 | -190 |
+| fs | 261 | 240 | 8.7 | 1.55 / 7.20 | 5.8 / 6.7 | 1.67 | -172 |
 
-The transistor split is the smaller of the two reads: the read of 0 at tt, ss and sf, the read of 1 at ff and fs.
+The transistor split is the smaller of the two reads, the read of 0 at every corner.
 
 `make margin` (outside CI, `doc/margin.md`) writes 0xA5 over 0x5A into 0x7F on the whole circuit, reads it, writes 0x5A and reads it, so that the far cell of the drawn column is written and read in both polarities, with 20 mismatch samples at ss and sf, -40 and 105 C, 1.62 and 1.52 V. All 160 runs pass on the circuit of commit 54a52ae (extracted column 63, 39 minutes on 8 cores). The longest decision is 0.573 ns after sae (ss, 105 C, 1.52 V), the smallest sense margin 3.04 ns (ss, -40 C, 1.52 V) and the smallest write margin 0.096 ns (sf, 105 C, 1.52 V); at 1.62 V the smallest write margin is 0.098 ns (sf, 105 C). Against the circuit of commit 64e2546 the narrower input pair decides up to 0.1 ns later and the write margin at sf and 105 C fell from 0.257 to 0.098 ns, mostly because two replica cells now time a write's pulse instead of one (power attempt 10, which left 119 ps as the smallest margin of the write bench's 100 seeds at sf and 105 C), and the slower pa predecoders of attempt 12 start the wordline a little later (111 ps on the same bench). `make vmin` (`doc/vmin.md`) was not rerun on this circuit; its sweep is from commit b7bc047, on the pulsed sae and the two-cell write pulse.
 
@@ -168,7 +168,7 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages (and Icarus Verilog from Debian's packages where it is missing), builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit f54629a, with the cell at the array pitch and the metered macro bench, took 25 minutes 18 seconds on 8 cores with nothing else running, and 139 core-minutes (8,350 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 14.4 minutes and its planted faults 9.2 minutes, and the longest runs were macro 8.3 minutes, model 5.2, pattern 5.1, disturb 2.8, decoder 1.5 and controller flow 1.2. Commit 407a321, which changes only a netlist reader (the generated netlists stay byte for byte the same) and the README, took 25 minutes 31 seconds on 8 cores and 143 core-minutes, also green. Neither was timed on 2 cores; the earlier runs below were. Commit b33841e took 23 minutes 10 seconds on 8 cores with no other simulation running, and 126 core-minutes (user and system time): the column's sign-off checks 1.2 minutes, the whole circuit's spec check 13.5 minutes and its planted faults 8.0 minutes. Commit ded40e2, which adds the datasheet from that run, took 22 minutes 21 seconds on 8 cores and 124 core-minutes, also green. Commit 8cbeef3, the head of that work, took 61 minutes 32 seconds on 2 cores (`taskset -c 0,1`) with nothing else running on the machine, and 110 core-minutes (6,575 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 45.3 minutes and its planted faults 12.3 minutes. Every bench's `minutes` is at least three times its longest run inside these runs (macro at most 8.9 minutes against 60, model 5.2 against 25, pattern 5.3 against 30, controller flow 1.2 against 10, cocotb testbench 0.2 against 3, offset 0.13 against 3, write 0.22 and the other decks at most 2.8 against the default of 30).
+Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit 8a0f0cb, the present circuit, took 61 minutes 24 seconds on 2 cores (`taskset -c 0,1`) with nothing else simulating, and 109 core-minutes (6,531 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 43.4 minutes and its planted faults 13.3 minutes, and the longest runs were macro 7.0 minutes, model 3.8, pattern 3.0, controller flow 1.0, disturb 0.9 and decoder 0.7 (from the run folders' file times). Commit aafc2a3, the same circuit with the model bench's regeneration deck at 2 ns, took 20 minutes 56 seconds on 8 cores and 114 core-minutes, and failed at the model bench at sf (design notes, "Model bench without a regeneration figure at sf"); the 8-core time of 8a0f0cb was not taken. Earlier heads: commit f54629a took 25 minutes 18 seconds on 8 cores and 139 core-minutes, and commit 8cbeef3 61 minutes 32 seconds on 2 cores and 110 core-minutes, both green. Every bench's `minutes` is at least three times its longest run inside these runs (macro at most 8.9 minutes against 60, model 5.2 against 25, pattern 5.3 against 30, controller flow 1.2 against 10, cocotb testbench 0.2 against 3, offset 0.13 against 3, write 0.22 and the other decks at most 2.8 against the default of 30).
 
 ## Documents
 
