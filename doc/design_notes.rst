@@ -180,3 +180,6 @@ Attempts 10 to 12 together
 
 Model bench without a regeneration figure at sf
    The first clean-clone CI run after attempts 10 to 12 (commit aafc2a3, 8 cores) failed at the model bench at sf. Its regeneration deck, which raises sae on a sense amplifier with 1 mV between its inputs and times the latch outputs' gap from 2 % to 20 % of vdd, ran for 2 ns, and at sf and -40 C the gap reached 20 % only at 2.14 ns. Both outputs hang near 0.7 V, where the slow NMOS and the fast PMOS of the latch leave little gain, and the time constant is 493 ps. It was 475 ps with the old 6.0 um pair, 4.0 um latch NMOS and 4.0 um tail, which decided in 1.63 ns and so stayed inside the window (the same deck run by hand with the sizes changed). The model_split_agreement row therefore had no value at sf, and the planted pair-length fault, which must fail that row, could catch nothing. The deck now runs for 4 ns. In a read the split at sae is at least 186 mV (macro, ss), the slowest decision with mismatch is 0.573 ns after sae and the sense margin at least 3.04 ns (``make margin``), so the slow regeneration of a split near zero costs no read. At sf sae stays high for about 4.0 ns (decision 0.37 ns plus sense margin 3.69 ns, macro, sf, commit c6e5012), so even a 1 mV split, deciding 2.0 ns after sae, is decided before sae falls. With the longer window the model bench gives 3.2 % at sf (``signoff sim signoff/sram128x8.toml model --corner sf``).
+
+Timing model stopped at the replica bitline
+   Once ``end`` became a NOR2 of the replica bitline and the read enable (attempt 10), the model's access time raised an error, because its walk along the tap chain followed inverters only. The controller's cocotb testbench takes its read delay from that function, so ``make logic`` and one pytest case failed with it, and the power table still named sixteen taps. The walk now takes the NOR2 (its series PMOS counted as one device of half the width), the last tap is the one that feeds the sae NAND, and the power table reads the tap nets from the decoder netlist (``tests/test_power.py``, ``tests/test_read_model.py``). The model's access time is 1.09 ns at tt and 1.60 ns at ss, as before.
