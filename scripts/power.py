@@ -18,7 +18,7 @@ import make_sram  # noqa: E402
 from make_write_bench import BenchError, read_liberty  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
-from model import netlist, read  # noqa: E402
+from model import netlist, read, timing  # noqa: E402
 
 KIT_LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
                / "sky130_fd_sc_hd__tt_025C_1v80.lib")
@@ -154,15 +154,13 @@ def rises(before, after):
     return int(bool(after) and not bool(before))
 
 
-def tap_nets(path=ROOT / "spice" / "row_decoder.spice"):
-    """Outputs of the row decoder's tap-chain gates (xend, xts and xtp), the net before vdd on each card."""
-    nets = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if words and re.fullmatch(r"(?i)xend|xts\d+|xtp\d+", words[0]) and "vdd" in words:
-            nets.append(words[words.index("vdd") - 1])
+def tap_nets():
+    """Outputs of the row decoder's gates that the metered circuit feeds from the tap chain's supply."""
+    pattern = dict(make_sram.DECODER_CONSUMERS)["tap_chain"]
+    _, _, decoder = timing.circuit()
+    nets = [gate.output for gate in decoder.gates if re.fullmatch(pattern, gate.name)]
     if not nets:
-        raise ValueError(f"{Path(path).name}: no tap-chain gate")
+        raise ValueError("row_decoder: no tap-chain gate")
     return nets
 
 
