@@ -168,7 +168,7 @@ The project needs `signoff`, installed on this machine, to judge it. Only its la
 
 CI (`.ci/run`) installs the Python packages (and Icarus Verilog from Debian's packages where it is missing), builds the controller, the fits, the sizing table and the whole circuit from source, runs pytest and `signoff run` on every configuration, and prints the pending list.
 
-Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit 8a0f0cb, the present circuit, took 61 minutes 24 seconds on 2 cores (`taskset -c 0,1`) with nothing else simulating, and 109 core-minutes (6,531 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 43.4 minutes and its planted faults 13.3 minutes, and the longest runs were macro 7.0 minutes, model 3.8, pattern 3.0, controller flow 1.0, disturb 0.9 and decoder 0.7 (from the run folders' file times). Commit aafc2a3, the same circuit with the model bench's regeneration deck at 2 ns, took 20 minutes 56 seconds on 8 cores and 114 core-minutes, and failed at the model bench at sf (design notes, "Model bench without a regeneration figure at sf"); the 8-core time of 8a0f0cb was not taken. Earlier heads: commit f54629a took 25 minutes 18 seconds on 8 cores and 139 core-minutes, and commit 8cbeef3 61 minutes 32 seconds on 2 cores and 110 core-minutes, both green. Every bench's `minutes` is at least three times its longest run inside these runs (macro at most 8.9 minutes against 60, model 5.2 against 25, pattern 5.3 against 30, controller flow 1.2 against 10, cocotb testbench 0.2 against 3, offset 0.13 against 3, write 0.22 and the other decks at most 2.8 against the default of 30).
+Times of whole `.ci/run` runs on clean clones with an empty HOME and a read-only copy of the shared folder beside them. Commit 8a0f0cb, the present circuit, took 61 minutes 24 seconds on 2 cores (`taskset -c 0,1`) with nothing else simulating, and 109 core-minutes (6,531 s of user and system time), green: the column ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN with only the rows of `signoff/pending`. Inside it the whole circuit's spec check took 43.4 minutes and its planted faults 13.3 minutes, and the longest runs were macro 7.0 minutes, model 3.8, pattern 3.0, controller flow 1.0, disturb 0.9 and decoder 0.7 (from the run folders' file times). Commit aafc2a3, the same circuit with the model bench's regeneration deck at 2 ns, took 20 minutes 56 seconds on 8 cores and 114 core-minutes, and failed at the model bench at sf (design notes, "Model bench without a regeneration figure at sf"). Commit 54c370a, which changes only the power table's script and documents after 8a0f0cb, took 20 minutes 43 seconds on 8 cores and 113 core-minutes, green with the same verdicts. Earlier heads: commit f54629a took 25 minutes 18 seconds on 8 cores and 139 core-minutes, and commit 8cbeef3 61 minutes 32 seconds on 2 cores and 110 core-minutes, both green. Every bench's `minutes` is at least three times its longest run inside these runs (macro at most 8.9 minutes against 60, model 5.2 against 25, pattern 5.3 against 30, controller flow 1.2 against 10, cocotb testbench 0.2 against 3, offset 0.13 against 3, write 0.22 and the other decks at most 2.8 against the default of 30).
 
 ## Documents
 
