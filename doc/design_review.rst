@@ -183,3 +183,7 @@ The whole circuit was reviewed again after the specification was built, by readi
      - ``.ci/run`` took 44.7 minutes on 8 cores and 260 core-minutes on a clean clone of commit 2ceb0ec, more than a 2-core machine runs in the 120 minutes a landing allows. The write bench took 27 s a run and the offset bench 8.7 s, each 100 or 400 times.
      - The write bench simulates one write from the settled low phase (5 to 13 s a run), the offset deck nine bisection steps of 1.2 ns (about 2 s a run against 8.7 s), and the model bench uses that deck for its 20 offset seeds (about 2.5 minutes a corner against 4 to 7). The lock now judges the read-failure row at ss and sf, which run at 1.62 V already, so the model bench runs once a corner. The whole-circuit decks keep their 20 ps step, since a coarser one moved the split.
      - ``.ci/run`` on a clean clone of commit b33841e: 23 minutes 10 seconds on 8 cores and 126 core-minutes, green. Commit 8cbeef3 on 2 cores (``taskset -c 0,1``) with nothing else running: 61 minutes 32 seconds and 110 core-minutes, green. Inside the 8-core run the write bench took 25 core-minutes, the offset bench 9.4 in each configuration, the macro bench 38 and the model bench 15.
+   * - V23
+     - The datasheet's setup figures were of the 7.43 um cell. A write at ss now fails with every input 1 ns before the edge.
+     - The datasheet gives hold only, and says so.
+     - ``make datasheet``'s setup deck at ss, commit de26ca6: two bit errors.

@@ -28,7 +28,7 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 ## Results
 
-Figures are from the sign-off runs that `.ci/run` made on a clean clone of commit 8a0f0cb on 2 cores (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`), with the cell at the array pitch and power attempts 10 to 12 of `doc/design_notes.rst`. The run of commit aafc2a3 on 8 cores, the same circuit, gave the same figures except at the model bench, which it could not finish at sf. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` (pins, timing, setup and hold, plots) is still the one made from the CI run of commit b33841e, with the 7.43 um cell, and has not been made again for the cell at the array pitch or the present circuit.
+Figures are from the sign-off runs that `.ci/run` made on a clean clone of commit 8a0f0cb on 2 cores (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`), with the cell at the array pitch and power attempts 10 to 12 of `doc/design_notes.rst`. The run of commit aafc2a3 on 8 cores, the same circuit, gave the same figures except at the model bench, which it could not finish at sf. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` (pins, timing, hold, plots) is still the one made from the CI run of commit b33841e, with the 7.43 um cell, and has not been made again for the cell at the array pitch or the present circuit. Its setup figures are withdrawn, since a write at ss on the present circuit fails with every input 1 ns before the clock's rising edge (design notes, "Write data late at ss").
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Figures are from the sign-off runs that `.ci/run` made on a clean clone of commi
 | function, longer pattern at tt (bit errors) | 0 | 0 | tt | extracted column in the whole circuit | met |
 | dout held through writes and idle cycles (errors) | 0 | 0 | all | extracted column in the whole circuit | met |
 | sense decision to sae's fall, every bit of every read (project row) | at least 1 ns | 3.36 ns | ss | extracted column in the whole circuit | met |
-| sense amplifier offset sigma, 40 seeds, in a read's conditions | at most 10 mV | 7.60 mV | fs | extracted column (both configurations) | met |
+| sense amplifier offset sigma, 40 seeds, bitlines split about their level at sae in a read (0.159 V under vdd) | at most 10 mV | 7.60 mV | fs | extracted column (both configurations) | met |
 | sense amplifier offset mean, 40 seeds (project row) | -5 to 5 mV | 1.92 mV | fs | extracted column | met |
 | write flips within the wordline pulse, 100 seeds, -40 C | all | all | sf | extracted column | met |
 | write flips within the wordline pulse, 100 seeds, 105 C (project row) | all | all | sf | extracted column | met |
@@ -54,6 +54,8 @@ Figures are from the sign-off runs that `.ci/run` made on a clean clone of commi
 | controller routing violations | 0 | 0 | | OpenROAD flow | met |
 | access, stretch | at most 3 ns | 2.89 ns | ss | extracted column in the whole circuit | met |
 | read-failure probability per access at 1.62 V, stretch | at most 1e-9 | 3.9e-92 | sf | model, with the read cell's mismatch | met |
+
+The offset bench splits the bitlines about 0.159 V under vdd, their mean level as sae rises in a read at tt (macro, tt, commit c6e5012), then lets them float and fires sae as the row decoder does. The offset depends on that common mode. With one bitline set to vdd instead and the other below it, the sigma of the same 40 seeds at fs (1.98 V, 105 C) is 8.86 mV against 7.60 mV (`signoff sim signoff/column.toml offset --corner fs --samples 40` on a copy of the deck so changed, commit de26ca6, extracted column).
 
 The decoder bench's rows (one wordline pulse in each cycle, sae in reads only, and rsel_off once in each read and never from a write's rising edge to the next read's, in a read, a write and a read) and the column and controller benches' rows are met at every corner. The drawn column (`signoff run signoff/column.toml`, same runs) has no DRC violation in the kit's KLayout deck or Magic's rules, matches its schematic in LVS, and carries 168.3 fF of extracted wiring in 1357 um2. All four planted faults are caught: the layout fault (a latch finger's gate on the wrong net) by LVS, the sense amplifier's inputs crossed by the column_read row, the length of one input device typed 5.0 for 0.5 by the model_split_agreement row (the model follows the schematic, the transistors the drawn column), and wen left ungated by the clock by the controller testbench.
 

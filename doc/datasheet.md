@@ -2,7 +2,7 @@
 
 sram128x8 is a single-port 128 x 8 bit SRAM hard macro on the sky130A PDK. It holds 16 rows of 64 of its own 6T cells behind an 8:1 column mux, with a pulsed predecoded row decoder, PMOS precharge, NMOS write and PMOS read legs, cross-coupled write drivers and StrongARM sense amplifiers. A controller on sky130_fd_sc_hd latches the inputs while clk is low, precharges in the low phase and asserts the wordline and write enable on the rising edge. A replica column times the wordline pulse, and a tapped inverter chain fires sense enable.
 
-Every figure names its source. Rows and corner figures are from the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores.
+Every figure names its source. Rows and corner figures are from the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores. That run is of the circuit with the 7.43 um cell, not of the present circuit, whose figures the README gives.
 
 ## Pins
 
@@ -42,22 +42,24 @@ Times are from the rising edge of clk at the pin, on the whole circuit with the 
 
 ### Setup and hold
 
-Setup and hold are the arrival of the inputs that the whole circuit needs, found at ss and ff by a bisection of 6 steps over -1 to 3 ns. Every step is a run of the whole circuit with the extracted column 63, without mismatch, in which every input (en, we, a, d) moves that long before each rising edge of clk for setup, or after it for hold, through a write of 0xA5 to 0x7F, a write of 0x5A to 0x7E and a read of 0x7F. The time is taken where the input's 100 ps ramp starts at its source, which drives the pin through 200 ohm. A step passes when no check of the bench fails. A negative setup lets the inputs arrive after the edge, and a negative hold lets them leave before it. The table gives the last passing arrival of each search and the failing one below it, so the true time lies between the two.
+Hold is the time that every input (en, we, a, d) must stay after each rising edge of clk, found at ss and ff by a bisection of 6 steps over -1 to 3 ns. Every step is a run of the whole circuit with the extracted column 63, without mismatch, in which the inputs move that long after each rising edge, through a write of 0xA5 to 0x7F, a write of 0x5A to 0x7E and a read of 0x7F. The time is taken where the input's 100 ps ramp starts at its source, which drives the pin through 200 ohm. A step passes when no check of the bench fails, and a negative hold lets the inputs leave before the edge. The table gives the last passing time of each search and the failing one below it, so the true time lies between the two.
 
-| Corner | Setup (ns) | Setup fails at (ns) | Hold (ns) | Hold fails at (ns) |
-|---|---:|---:|---:|---:|
-| ss | 0.25 | 0.19 | 0.12 | 0.06 |
-| ff | 0.12 | 0.06 | 0.06 | 0.00 |
+| Corner | Hold (ns) | Hold fails at (ns) |
+|---|---:|---:|
+| ss | 0.12 | 0.06 |
+| ff | 0.06 | 0.00 |
 
-One run of the whole circuit at each corner moves every input 1 ns before each rising edge, and another 0.5 ns after it, through two writes and two reads of 0x7F and 0x7E (`make datasheet`, extracted column, no mismatch).
+No setup time is given. On the present circuit a write at ss fails with every input arriving 1 ns before the clock's rising edge. The deck that `make datasheet` writes for setup gave two bit errors there (`signoff sim benches/datasheet.toml setup --corner ss --samples 0` at commit de26ca6). The setup figures that the same search gave for the circuit with the 7.43 um cell are withdrawn.
 
-| Corner | Setup of 1 ns: errors | Hold of 0.5 ns: errors | Access in these runs (ns) |
-|---|---:|---:|---:|
-| tt | 0 | 0 | 1.90 |
-| ss | 0 | 0 | 2.81 |
-| sf | 0 | 0 | 2.30 |
-| ff | 0 | 0 | 1.33 |
-| fs | 0 | 0 | 1.69 |
+One run of the whole circuit at each corner moves every input 0.5 ns after each rising edge, through two writes and two reads of 0x7F and 0x7E (`make datasheet`, extracted column, no mismatch).
+
+| Corner | Hold of 0.5 ns: errors |
+|---|---:|
+| tt | 0 |
+| ss | 0 |
+| sf | 0 |
+| ff | 0 |
+| fs | 0 |
 
 ## Power
 
@@ -163,4 +165,4 @@ The macro has no feedback amplifier and no self-biased block. The sense amplifie
 
 ## Run
 
-Written by scripts/datasheet.py, the script of `make datasheet`, on 2026-12-25 from the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores. The drawn column's own sign-off ended PASS, and the macro's ended OPEN. The setup and hold searches ran with `simulate_timing and simulate_search of scripts/datasheet.py, run on their own` at commit 79c4a84 on 2026-12-25.
+Written by scripts/datasheet.py, the script of `make datasheet`, on 2026-12-25 from the sign-off run of .ci/run on a clean clone of commit b33841e on 8 cores. The drawn column's own sign-off ended PASS, and the macro's ended OPEN. The setup and hold searches ran with `simulate_timing and simulate_search of scripts/datasheet.py, run on their own` at commit 79c4a84 on 2026-12-25. The sentence on the circuit at the head and the setup and hold section without its setup figures were edited by hand on 2026-12-26. The access column of the 1 ns and 0.5 ns runs was taken out with the setup column, since it was the longer access of the two runs. The setup run at ss named there was the only new run. `make datasheet` on the present circuit searches setup again and prints its own figures.
