@@ -185,4 +185,4 @@ Timing model stopped at the replica bitline
    Once ``end`` became a NOR2 of the replica bitline and the read enable (attempt 10), the model's access time raised an error, because its walk along the tap chain followed inverters only. The controller's cocotb testbench takes its read delay from that function, so ``make logic`` and one pytest case failed with it, and the power table still named sixteen taps. The walk now takes the NOR2 (its series PMOS counted as one device of half the width), the last tap is the one that feeds the sae NAND, and the power table reads the tap nets from the decoder netlist (``tests/test_power.py``, ``tests/test_read_model.py``). The model's access time is 1.09 ns at tt and 1.60 ns at ss, as before.
 
 Write data late at ss
-   With every input arriving 1 ns before the clock's rising edge at ss, the write of 0xA5 to 0x7F leaves bit 7 at 0, and the reads give two bit errors (setup deck of ``make datasheet``, ``signoff sim benches/datasheet.toml setup --corner ss``, commit de26ca6, with probes added). wd7, on a buf_1 since attempt 12 and loaded with 62 fF of wire, crosses half the supply 0.50 ns after the edge, as wen does (0.52 ns), and reaches 90 % only at 1.63 ns, after the far wordline has risen (0.79 ns). The write driver first pulls wbl7, the line that writes a 0, down to 0.25 V, and wblb7 falls too late to flip the far cell within the pulse. The macro and pattern benches move the inputs long before the edge, so they never saw it. It is not mended, and the setup figures of the datasheet, which were found on the 7.43 um cell, are withdrawn.
+   With every input arriving 1 ns before the clock's rising edge at ss, the write of 0xA5 to 0x7F leaves bit 7 at 0, and the reads give two bit errors (setup deck of ``make datasheet`` on the whole circuit with the extracted column, ``signoff sim benches/datasheet.toml setup --corner ss``, commit de26ca6, with probes added). wd7, on a buf_1 since attempt 12 and loaded with 62 fF of wire, crosses half the supply 0.50 ns after the edge, as wen does (0.52 ns), and reaches 90 % only at 1.63 ns, after the far wordline has risen (0.79 ns). The write driver first pulls wbl7, the line that writes a 0, down to 0.25 V, and wblb7 falls too late to flip the far cell within the pulse. The macro and pattern benches move the inputs long before the edge, so they never saw it. It is not mended, and the setup figures of the datasheet, which were found on the 7.43 um cell, are withdrawn.

@@ -186,4 +186,4 @@ The whole circuit was reviewed again after the specification was built, by readi
    * - V23
      - The datasheet's setup figures were of the 7.43 um cell. A write at ss now fails with every input 1 ns before the edge.
      - The datasheet gives hold only, and says so.
-     - ``make datasheet``'s setup deck at ss, commit de26ca6: two bit errors.
+     - ``make datasheet``'s setup deck at ss, extracted column, commit de26ca6: two bit errors.

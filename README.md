@@ -28,7 +28,7 @@ sram128x8 is a single-port 128 x 8 bit SRAM hard macro for the scratchpad of a S
 
 ## Results
 
-Figures are from the sign-off runs that `.ci/run` made on a clean clone of commit 8a0f0cb on 2 cores (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`), with the cell at the array pitch and power attempts 10 to 12 of `doc/design_notes.rst`. The run of commit aafc2a3 on 8 cores, the same circuit, gave the same figures except at the model bench, which it could not finish at sf. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` (pins, timing, hold, plots) is still the one made from the CI run of commit b33841e, with the 7.43 um cell, and has not been made again for the cell at the array pitch or the present circuit. Its setup figures are withdrawn, since a write at ss on the present circuit fails with every input 1 ns before the clock's rising edge (design notes, "Write data late at ss").
+Figures are from the sign-off runs that `.ci/run` made on a clean clone of commit 8a0f0cb on 2 cores (`signoff run signoff/sram128x8.toml` and `signoff run signoff/column.toml`), with the cell at the array pitch and power attempts 10 to 12 of `doc/design_notes.rst`. The run of commit aafc2a3 on 8 cores, the same circuit, gave the same figures except at the model bench, which it could not finish at sf. In the whole circuit the critical column 63 with bit 7's write driver and sense amplifier is simulated from its extraction (capacitance only), and the other 63 columns, the decoder and the controller from their schematics with wire loads per cell pitch typed from that extraction. Rows not met stand in `signoff/pending` with their best figure. `doc/datasheet.md` (pins, timing, hold, plots) is still the one made from the CI run of commit b33841e, with the 7.43 um cell, and has not been made again for the cell at the array pitch or the present circuit. Its setup figures are withdrawn (design notes, "Write data late at ss").
 
 | Row | Limit | Worst figure | Corner | Source | Status |
 |---|---|---|---|---|---|

@@ -49,7 +49,7 @@ Hold is the time that every input (en, we, a, d) must stay after each rising edg
 | ss | 0.12 | 0.06 |
 | ff | 0.06 | 0.00 |
 
-No setup time is given. On the present circuit a write at ss fails with every input arriving 1 ns before the clock's rising edge. The deck that `make datasheet` writes for setup gave two bit errors there (`signoff sim benches/datasheet.toml setup --corner ss --samples 0` at commit de26ca6). The setup figures that the same search gave for the circuit with the 7.43 um cell are withdrawn.
+No setup time is given. On the present circuit a write at ss fails with every input arriving 1 ns before the clock's rising edge. The deck that `make datasheet` writes for setup gave two bit errors there on the whole circuit with the extracted column (`signoff sim benches/datasheet.toml setup --corner ss --samples 0` at commit de26ca6). The setup figures that the same search gave for the circuit with the 7.43 um cell are withdrawn.
 
 One run of the whole circuit at each corner moves every input 0.5 ns after each rising edge, through two writes and two reads of 0x7F and 0x7E (`make datasheet`, extracted column, no mismatch).
 
